@@ -1,0 +1,51 @@
+from .errors import ParameterError
+from .layout import on_grid
+
+MOS_DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+
+MOS_MIN_W = 0.15
+MOS_MIN_L = 0.13
+MOS_FINGER_FREE = 0.30
+MOS_FINGER_STEP_NM = 10
+
+RPPD_MIN_W = 0.5
+RPPD_MIN_L = 0.5
+
+CMIM_MIN = 1.14
+
+
+def device(name, value, allowed):
+    if value not in allowed:
+        raise ParameterError(name, value, f"one of {', '.join(allowed)}")
+    return value
+
+
+def length(name, value, minimum, maximum=None):
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise ParameterError(name, value, f"a number in um, at least {minimum} um")
+    if value < minimum - 1e-9 or (maximum is not None and value > maximum + 1e-9):
+        top = f" and at most {maximum} um" if maximum is not None else ""
+        raise ParameterError(name, value, f"at least {minimum} um{top}, on the 5 nm grid")
+    return on_grid(name, value)
+
+
+def count(name, value, minimum=1, maximum=None):
+    if not isinstance(value, int) or isinstance(value, bool) or value < minimum or (maximum is not None and value > maximum):
+        top = f" to {maximum}" if maximum is not None else " or more"
+        raise ParameterError(name, value, f"an integer of {minimum}{top}")
+    return value
+
+
+def finger(name, value):
+    """A MOS finger under 0.3 um must be a multiple of 10 nm, or the PCell draws it without contacts."""
+    length(name, value, MOS_MIN_W)
+    width_nm = round(value * 1000)
+    if value < MOS_FINGER_FREE and width_nm % MOS_FINGER_STEP_NM:
+        raise ParameterError(name, value, f"at least {MOS_MIN_W} um, and a multiple of {MOS_FINGER_STEP_NM} nm below {MOS_FINGER_FREE} um")
+    return value
+
+
+def name(value):
+    if not isinstance(value, str) or not value or not value.replace("_", "").isalnum() or not value[0].isalpha():
+        raise ParameterError("name", value, "a cell name of letters, digits and underscores, starting with a letter")
+    return value

@@ -1,0 +1,37 @@
+# huiprimitives
+
+Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), which is not built yet.
+
+## Set-up
+
+On a fresh machine with the tools below, these two commands are the whole set-up:
+
+```
+make        # builds the virtual environment, every view from source, and runs the sign-off
+make test   # runs the unit tests
+```
+
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, and then runs `signoff run signoff/sipm_tia.toml`, failing when it fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
+
+Tools needed on the machine:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS and extraction of every cell, the specification, the committed views). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every miss is on `signoff/pending`. |
+| ngspice 45 | the project's own simulations |
+| IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | models, SG13_dev PCells and rule decks |
+| Python 3.11 | the virtual environment |
+
+The packages named in the specification were all served from PyPI at the pinned versions (hdl21 7.0.0, ihp-hdl21 7.0.0, klayout 0.30.14), and ngspice is the machine's ngspice 45, so no stand-in is used. ngspice runs of the project's own set `PDK=ihp-sg13g2` and write the kit's `.spiceinit` into their run folder, because ngspice loads the kit's OSDI models only from the working folder or from HOME.
+
+`.ci/run` is what CI runs: it installs what it needs, runs `make test` and `make`, and prints `signoff/pending`.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| `huiprimitives/` | the primitives, the cell list (`cells.py`) and the build (`python -m huiprimitives.build`) |
+| `views/netlist/` | generated netlists, committed with their generator named in the first line |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests |
+| `doc/` | the reference manual (`primitives.rst`) and the design review table |
