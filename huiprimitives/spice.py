@@ -1,0 +1,84 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .kit import KIT, pdk_root, spiceinit_text
+
+ERROR = re.compile(r"\berror\b", re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def prepare(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice loads the kit's OSDI models only from a .spiceinit in the working
+    # folder or in HOME. Every run folder gets its own copy, so a run that was
+    # not prepared fails instead of silently picking up one from HOME.
+    text = spiceinit_text().rstrip("\n") + "\n\nset num_threads=1\n"
+    (folder / ".spiceinit").write_text(text)
+    return folder
+
+
+def run(folder, deck, figures, *, timeout):
+    folder = Path(folder)
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SpiceError("ngspice not found on PATH")
+
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root().parent), OMP_NUM_THREADS="1")
+    try:
+        done = subprocess.run(
+            [program, "-b", str(deck)],
+            cwd=folder,
+            env=env,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"ngspice on {deck} timed out after {timeout} s") from None
+
+    # exit status and error lines
+    output = done.stdout + done.stderr
+    (folder / f"{Path(deck).name}.log").write_text(output)
+    lines = output.splitlines()
+    errors = [line.strip() for line in lines if ERROR.search(line)]
+    if done.returncode != 0 or errors:
+        first = errors[0] if errors else "no error line"
+        tail = "\n".join(lines[-20:])
+        raise SpiceError(f"ngspice on {deck} failed (exit {done.returncode}): {first}\n{tail}")
+
+    # name = number lines, the last one wins
+    printed = {}
+    for line in lines:
+        name, equals, rest = line.partition("=")
+        if equals and rest.split():
+            printed[name.strip().lower()] = rest.split()[0]
+
+    values = {}
+    for figure in figures:
+        text = printed.get(figure.lower())
+        if text is None:
+            raise SpiceError(f"ngspice on {deck} printed no value for {figure}")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SpiceError(f"ngspice on {deck} printed {figure} = {text!r}, not a number")
+        values[figure] = value
+    return values
+
+
+def simulate(folder, text, figures, *, timeout, deck="deck.cir"):
+    folder = prepare(folder)
+    (folder / deck).write_text(text)
+    return run(folder, deck, figures, timeout=timeout)
