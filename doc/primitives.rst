@@ -1,0 +1,284 @@
+Primitives
+==========
+
+Every primitive is a frozen parameter class in ``huiprimitives``. One instance gives two views from the same sizes: ``module()`` returns the Hdl21 module with the kit's devices (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd`` and ``cap_cmim``), and ``draw()`` returns the KLayout cell drawn with the SG13_dev PCells. ``write(netlist_dir, gds_dir)`` writes ``CELL.spice`` and ``CELL.gds``. Both views are made in memory first, so a failure writes nothing.
+
+Sizes are given in um on the 5 nm grid. Every parameter is checked when the instance is made, and a bad value raises ``huiprimitives.ParameterError``, whose message names the parameter and its allowed range. The kit is ``ihp-sg13g2``, the only one accepted.
+
+Ratios are made by repeating unit devices, never by ``m`` on a subcircuit. Every dummy is drawn, netlisted and tied off, because LVS drops only shorted dummies. Each cell stores its ring net and the boxes of its dummies in the GDS as KLayout meta information under the key ``huiprimitives``.
+
+The cells built for the amplifier are listed in ``huiprimitives/cells.py`` and built by ``make views``.
+
+guard_ring
+----------
+
+``GuardRing`` draws a closed tap ring around an empty box whose lower left corner is at the origin. The ring is Activ, Cont and Metal1, with pSD over a ``ptap`` ring, or an NWell under an ``ntap`` ring that reaches 0.31 um past the ring. The other primitives draw the same ring around their devices.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``net``
+     - the ring, labelled on Metal1 (``vss`` by default)
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - ``width``, ``height``
+     - (required)
+     - inner box in um, at least 1.0
+   * - ``tap``
+     - ``ptap``
+     - ``ptap`` or ``ntap``
+   * - ``net``
+     - ``vss``
+     - a net name
+   * - ``ring_width``
+     - 0.42
+     - at least 0.42 um
+
+A lone ring holds no device, so the sign-off's LVS does not compare it (see ``signoff/pending``). Its unit test checks instead that the Activ and Metal1 each form one closed loop around the box, that every side is contacted, that the implant covers the ring and that the net is labelled.
+
+.. code-block:: python
+
+   from huiprimitives.guard_ring import GuardRing
+
+   ring = GuardRing(name="tia_ring", width=10.0, height=6.0, tap="ptap", net="vss")
+   ring.write("build/netlist", "build/gds")
+
+mirror
+------
+
+``Mirror`` draws a current mirror, a diode-connected reference and one or more outputs whose ratios are set by repeating unit devices. With ``reference=None`` it draws a plain row of devices on one gate, which serves as a source follower or a common-source device. Every unit is one kit device of ``fingers`` fingers of width ``w``, so the netlist carries a total width of fingers × w, ``ng`` = fingers and ``m`` = 1. Instances are named by device and index (``ref_0``, ``out1_0``, ``out1_1``, ``dummy_0``).
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``ref`` (``g`` in the row form)
+     - common gate, and the drain of the reference, on the Metal1 gate bar
+   * - ``out1`` ... ``outN``
+     - output drains, each on a Metal3 track along the row
+   * - ``s``
+     - source rail on Metal1, which also ties off the dummies
+   * - ``b``
+     - bulk, the guard ring
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - ``device``
+     - ``sg13_lv_nmos``
+     - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
+   * - ``w``
+     - 1.0
+     - finger width in um, at least 0.15, a multiple of 10 nm below 0.3 um
+   * - ``l``
+     - 0.5
+     - at least 0.13 um
+   * - ``fingers``
+     - 2
+     - 1 or more per unit
+   * - ``reference``
+     - 1
+     - units of the reference, 1 or more, or ``None`` for the row form
+   * - ``outputs``
+     - ``(1,)``
+     - a tuple of unit counts, one per output, each 1 or more
+   * - ``dummies``
+     - 1
+     - dummy units at each row end, 1 or more
+
+diff_pair
+---------
+
+``DiffPair`` draws two matched devices in common centroid. The upper row holds ABBA and the lower row BAAB, each ``repeat`` times, so each side has 4 × repeat units. The two rows are mirror images about a shared source rail.
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``ga``, ``gb``
+     - gates of sides A and B, on Metal3 tracks
+   * - ``da``, ``db``
+     - drains of sides A and B, on Metal3 tracks
+   * - ``s``
+     - common source rail between the rows, Metal1
+   * - ``b``
+     - bulk, the guard ring
+
+``device``, ``w``, ``l``, ``fingers`` and ``dummies`` are as for ``mirror``. ``repeat`` (default 1, 1 or more) sets the number of ABBA groups per row.
+
+MOS layout conventions
+----------------------
+
+Both MOS primitives are built from the rows in ``huiprimitives/mos.py``. The units of a row are SG13_dev ``nmos`` or ``pmos`` PCells placed in one orientation at a pitch of the unit's Activ width plus 0.21 um. For fingers of 0.3 um or more the Activ width is fingers × (l + 0.38) + 0.30 um. Sources drop in Metal1 to a 0.30 um rail, 0.22 um below the Activ. The gates of a unit meet on a poly pad above the Activ, which is contacted under a 0.26 um Metal1 bar. In a mirror the bar runs along the whole row and the reference drains rise to it in Metal1. Every other net runs on a 0.24 um Metal3 track at a 0.45 um pitch over the row, reached by Metal2 stubs. In a pair, Metal2 at the row ends joins each net's tracks in the two rows (A nets on the left, B nets on the right).
+
+The mirror spreads each device's units evenly along the row, mirrored about its middle, with the reference in the centre where it can be (reference 1 with outputs (1, 4) gives out2 out2 ref out1 out2 out2). Each row end carries ``dummies`` units whose gate, drain and source are tied to ``s``. A ptap ring, or an ntap ring in an NWell that also covers the devices, closes around everything on net ``b``. The cell's meta information holds ``ring_net`` ``b`` and the Activ box of every dummy in um.
+
+.. code-block:: python
+
+   from huiprimitives.diff_pair import DiffPair
+   from huiprimitives.mirror import Mirror
+
+   tail = Mirror(name="tia_tail_mirror", device="sg13_lv_pmos", w=2.0, l=0.5, reference=1, outputs=(4,))
+   pair = DiffPair(name="tia_input_pair", device="sg13_lv_pmos", w=2.0, l=0.3, fingers=2)
+   for cell in (tail, pair):
+       cell.write("build/netlist", "build/gds")
+
+resistor_array
+--------------
+
+``ResistorArray`` builds a resistor from identical rppd units. Each path holds ``series`` units in series, and ``parallel`` paths are joined at both ends, so the resistance is series / parallel times the unit resistance. Taps bring out the node after a given unit of every path, joined across the paths. The schematic contains one kit ``rppd`` instance per unit and per dummy strip.
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``p``
+     - start of every path
+   * - ``n``
+     - end of every path
+   * - ``tap1`` ... ``tapK``
+     - node after unit ``taps[N-1]`` of every path
+   * - ``body``
+     - substrate ring, dummy strips and the bulk of every unit
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - ``w``
+     - 1.0
+     - unit width in um, at least 0.5
+   * - ``l``
+     - (required)
+     - unit length in um, at least 0.5
+   * - ``series``
+     - 1
+     - units in series per path, 1 or more
+   * - ``parallel``
+     - 1
+     - paths in parallel, 1 or more
+   * - ``taps``
+     - ``()``
+     - rising unit positions from 1 to series - 1
+   * - ``dummies``
+     - 1
+     - dummy strips at each side, 1 or more
+   * - ``device``
+     - ``rppd``
+     - ``rppd`` only
+
+At the typical corner the unit resistance is close to 260 × l / (w + 0.012) + 70 / w ohm with w and l in um, because the model widens the body twice by 6 nm and adds 35 ohm um of head resistance at each end. The drawn PolyRes width and length are compared with ``w`` and ``l`` after the PCells are placed, and a difference raises ``ParameterError``, because the PCell would otherwise clamp a body under 0.5 um without notice.
+
+Every strip is an SG13_dev ``rppd`` PCell in one orientation, with the body running vertically, at a pitch of w + 0.34 um, so neighbouring strips share one pSD, EXTBlock and SalBlock. The dummy strips come first and last, and between them the paths are placed one after another. Series joins are made in Metal1 between neighbouring contact heads, at the top after even unit positions and at the bottom after odd ones. Every port except ``body`` is a horizontal Metal3 track, 0.29 um wide at a 0.6 um pitch, beyond one end of the array, reached from the contact head through Via1, a Metal2 stub and Via2. Both contacts of every dummy strip are wired in Metal1 into the ptap ring on ``body``, whose inside edge is kept 0.45 um from the PCell outline so that the ring's pSD clears the EXTBlock by more than 0.31 um.
+
+.. code-block:: python
+
+   from huiprimitives.resistor_array import ResistorArray
+
+   rf = ResistorArray(name="tia_rf", w=1.0, l=20.745, series=2, parallel=2)
+   rf.write("build/netlist", "build/gds")
+
+cap_array
+---------
+
+``CapArray`` places equal ``cap_cmim`` units on a grid and connects the active ones in parallel between ``top`` and ``bottom``. The active grid is surrounded by rings of dummy units of the same size, and a ptap ring on ``vss`` encloses every MIM. The netlist holds rows × columns active devices and (rows + 2 × dummies)(columns + 2 × dummies) - rows × columns dummies, each with both plates on ``vss``.
+
+.. list-table:: Ports, in netlist order
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - ``top``
+     - top plates (``PLUS``), joined on TopMetal1 and labelled there
+   * - ``bottom``
+     - bottom plates (``MINUS``), joined on Metal5 and brought out on Metal4 at the lower cell edge, where it is labelled
+   * - ``vss``
+     - guard ring and every dummy plate, labelled on the ring's Metal1
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Range
+   * - ``w``, ``l``
+     - (required)
+     - unit MIM size, 1.14 to 30 um, with w × l at least 1.3 um2 (MIM.f)
+   * - ``rows``, ``columns``
+     - 2, 2
+     - active units, 1 to 8 each
+   * - ``dummies``
+     - 1
+     - rings of dummy units, 1 to 3
+   * - ``device``
+     - ``cap_cmim``
+     - ``cap_cmim`` only
+
+The lower left corner of the lower left MIM is at the origin. MIM edges are 1.95 um apart in both directions, so the pitch is w + 1.95 um by l + 1.95 um for active and dummy units alike, which keeps the top plate 1.64 um from the dummies' TopMetal1 and leaves room for the bottom exit. The active top plates are covered by one TopMetal1 rectangle, widened to 1.64 um over a single small unit, and the active bottom plates share one Metal5 rectangle 0.6 um larger than the MIMs. The dummy plates are merged into one Metal5 band and one TopMetal1 band around the active area. The 0.42 um ring lies 0.31 um outside the outer MIM edge, under the dummies' Metal5 rim, and a kit ``via_stack`` from Metal1 to TopMetal1 at the end of every gap between dummies ties both dummy bands to it. The bottom plate reaches Metal4 through two Via4 cuts 0.81 um below the lower left active MIM and leaves on a 0.7 um Metal4 strip under the dummies. The top plate can be reached only from above, through TopVia2.
+
+.. code-block:: python
+
+   from huiprimitives.cap_array import CapArray
+
+   cf = CapArray(name="tia_cf", w=2.53, l=2.53, rows=2, columns=2)
+   cf.write("build/netlist", "build/gds")
+
+First cells
+-----------
+
+The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The values were obtained by single ngspice runs at the typical corner (``cornerRES.lib res_typ`` and ``cornerCAP.lib cap_typ``) of the cell netlists, and the areas by ``signoff run signoff/sipm_tia.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Primitive
+     - Sizes
+     - Area (um2)
+   * - ``tia_input_pair``
+     - diff_pair, PMOS
+     - 4 units of 2 × 2.0 / 0.3 um per side
+     - 98.8
+   * - ``tia_tail_mirror``
+     - mirror, PMOS
+     - 1 : 4, units of 2 × 2.0 / 0.5 um
+     - 86.6
+   * - ``tia_load_mirror``
+     - mirror, NMOS
+     - 1 : 2, units of 2 × 1.0 / 0.5 um
+     - 46.2
+   * - ``tia_gain_load``
+     - mirror, PMOS
+     - 1 : 1, units of 2 × 2.0 / 0.5 um
+     - 53.3
+   * - ``tia_follower``
+     - mirror row form, NMOS
+     - 4 units of 2 × 2.0 / 0.13 um
+     - 49.0
+   * - ``tia_rf``
+     - resistor_array
+     - 2 series × 2 parallel units of 1.0 × 20.745 um, 5.40 kOhm
+     - 249.1
+   * - ``tia_cf``
+     - cap_array
+     - 2 × 2 units of 2.53 × 2.53 um, 40.0 fF
+     - 332.3
+   * - ``tia_ring``
+     - guard_ring
+     - ptap around 10 × 6 um
+     - 78.4
