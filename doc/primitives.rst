@@ -241,7 +241,7 @@ The lower left corner of the lower left MIM is at the origin. MIM edges are 1.95
 First cells
 -----------
 
-The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The values were obtained by single ngspice runs at the typical corner (``cornerRES.lib res_typ`` and ``cornerCAP.lib cap_typ``) of the cell netlists, and the areas by ``signoff run signoff/sipm_tia.toml``.
+The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The resistance and capacitance are those of ``tests/test_first_cells.py``, which simulates the cell netlists in ngspice at the typical corner (5399.8 ohm and 40.02 fF in the run of commit 8fa11c9 plus that test) and compares them with the sheet-resistance and plate-area hand calculations. The areas are the figures of ``signoff run signoff/sipm_tia.toml`` at the same commit.
 
 .. list-table::
    :header-rows: 1
