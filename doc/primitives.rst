@@ -241,7 +241,7 @@ The lower left corner of the lower left MIM is at the origin. MIM edges are 1.95
 First cells
 -----------
 
-The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The resistance and capacitance are those of ``tests/test_first_cells.py``, which simulates the cell netlists in ngspice at the typical corner (5399.8 ohm and 40.02 fF in the run of commit 8fa11c9 plus that test) and compares them with the sheet-resistance and plate-area hand calculations. The areas are the figures of ``signoff run signoff/sipm_tia.toml`` at the same commit.
+The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The resistance and capacitance come from ``make test`` at commit f22e5b9: ``tests/test_first_cells.py`` simulates the cell netlists in ngspice at the typical corner, reads 5399.8 ohm and 40.02 fF, and compares them with the sheet-resistance and plate-area hand calculations. The areas come from ``signoff run signoff/sipm_tia.toml`` at commit 8fa11c9; the cells did not change between the two commits.
 
 .. list-table::
    :header-rows: 1
