@@ -5,16 +5,9 @@ import pytest
 
 from huiprimitives.base import read_metadata
 from huiprimitives.cap_array import CapArray
-from huiprimitives.errors import ParameterError
 from huiprimitives.layout import LAYERS, new_layout
 
-
-def region(canvas, name):
-    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def texts(canvas, name):
-    return [text.string for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).each()]
+from layout_helpers import assert_refused, region, texts
 
 
 def um_box(box):
@@ -138,13 +131,7 @@ def test_width_moves_both_views():
     ],
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
-    fields = dict(name="cf", w=2.5, l=2.5)
-    fields.update(change)
-    with pytest.raises(ParameterError) as error:
-        CapArray(**fields).write(tmp_path / "netlist", tmp_path / "gds")
-    assert error.value.name == parameter
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(CapArray, dict(name="cf", w=2.5, l=2.5), change, parameter, tmp_path)
 
 
 def test_write_gives_both_views(tmp_path):

@@ -1,31 +1,11 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from huiprimitives.base import read_metadata
 from huiprimitives.diff_pair import DiffPair
-from huiprimitives.errors import ParameterError
-from huiprimitives.layout import LAYERS, new_layout
+from huiprimitives.layout import new_layout
 
-
-def region(canvas, name):
-    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def texts(canvas, name):
-    return sorted(text.string for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).each())
-
-
-def instances(netlist):
-    """Instance name, nets and parameters of every device line, in netlist order."""
-    found = []
-    for block in netlist.split("\n\n"):
-        lines = [line.lstrip("+ ").strip() for line in block.strip().splitlines()]
-        if lines and lines[0].startswith("x"):
-            params = dict(re.findall(r"(\w+)='([^']*)'", lines[3]))
-            found.append((lines[0][1:], lines[1].split(), lines[2], params))
-    return found
+from layout_helpers import assert_refused, region, texts, mos_instances
 
 
 def units(canvas):
@@ -39,7 +19,7 @@ def test_ports():
 @pytest.mark.parametrize("repeat", [1, 2])
 def test_devices_sizes_and_sides(repeat):
     pair = DiffPair(name="p", device="sg13_lv_pmos", w=4.0, l=0.3, fingers=2, repeat=repeat)
-    devices = instances(pair.netlist())
+    devices = mos_instances(pair.netlist())
     assert len(devices) == 8 * repeat + 4
     for _, _, model, params in devices:
         assert model == "sg13_lv_pmos"
@@ -54,7 +34,7 @@ def test_devices_sizes_and_sides(repeat):
 
 def test_common_centroid_rows():
     pair = DiffPair(name="p", repeat=2)
-    order = [name.split("_")[0] for name, _, _, _ in instances(pair.netlist())]
+    order = [name.split("_")[0] for name, _, _, _ in mos_instances(pair.netlist())]
     row = len(order) // 2
     upper, lower = order[:row], order[row:]
     assert upper == ["dummy"] + list("abbaabba") + ["dummy"]
@@ -67,7 +47,7 @@ def test_common_centroid_rows():
 @pytest.mark.parametrize("dummies", [1, 2])
 def test_dummies_at_every_row_end(dummies):
     pair = DiffPair(name="p", dummies=dummies)
-    tied = [nets for name, nets, _, _ in instances(pair.netlist()) if name.startswith("dummy")]
+    tied = [nets for name, nets, _, _ in mos_instances(pair.netlist()) if name.startswith("dummy")]
     assert tied == [["s", "s", "s", "b"]] * (4 * dummies)
 
     canvas = pair.draw(new_layout())
@@ -101,7 +81,7 @@ def test_layout_gates_ring_and_labels(device, tap):
 def test_repeat_moves_both_views():
     one = DiffPair(name="p", repeat=1)
     two = DiffPair(name="p", repeat=2)
-    assert len(instances(two.netlist())) - len(instances(one.netlist())) == 8
+    assert len(mos_instances(two.netlist())) - len(mos_instances(one.netlist())) == 8
     one_canvas = one.draw(new_layout())
     two_canvas = two.draw(new_layout())
     pitch = 2 * (0.5 + 0.38) + 0.30 + 0.21
@@ -112,7 +92,7 @@ def test_repeat_moves_both_views():
 def test_finger_width_moves_both_views():
     narrow = DiffPair(name="p", w=1.0)
     wide = DiffPair(name="p", w=1.5)
-    assert instances(wide.netlist())[0][3]["w"] == "3u"
+    assert mos_instances(wide.netlist())[0][3]["w"] == "3u"
     assert wide.draw(new_layout()).cell.bbox().height() - narrow.draw(new_layout()).cell.bbox().height() == 1000
 
 
@@ -134,10 +114,4 @@ def test_finger_width_moves_both_views():
     ],
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
-    fields = dict(name="p")
-    fields.update(change)
-    with pytest.raises(ParameterError) as error:
-        DiffPair(**fields).write(tmp_path / "netlist", tmp_path / "gds")
-    assert error.value.name == parameter
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(DiffPair, dict(name="p"), change, parameter, tmp_path)

@@ -2,17 +2,10 @@ import klayout.db as db
 import pytest
 
 from huiprimitives.base import read_metadata
-from huiprimitives.errors import ParameterError
 from huiprimitives.guard_ring import GuardRing
-from huiprimitives.layout import LAYERS, new_layout
+from huiprimitives.layout import new_layout
 
-
-def region(canvas, name):
-    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def texts(canvas, name):
-    return [text.string for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).each()]
+from layout_helpers import assert_refused, region, texts
 
 
 def test_ports_and_netlist():
@@ -64,10 +57,4 @@ def test_size_moves_layout():
     ],
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
-    fields = dict(name="ring", width=4.0, height=3.0)
-    fields.update(change)
-    with pytest.raises(ParameterError) as error:
-        GuardRing(**fields).write(tmp_path / "netlist", tmp_path / "gds")
-    assert error.value.name == parameter
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(GuardRing, dict(name="ring", width=4.0, height=3.0), change, parameter, tmp_path)

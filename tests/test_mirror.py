@@ -1,31 +1,11 @@
-import re
-
 import klayout.db as db
 import pytest
 
 from huiprimitives.base import read_metadata
-from huiprimitives.errors import ParameterError
-from huiprimitives.layout import LAYERS, new_layout
+from huiprimitives.layout import new_layout
 from huiprimitives.mirror import Mirror, spread
 
-
-def region(canvas, name):
-    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def texts(canvas, name):
-    return sorted(text.string for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).each())
-
-
-def instances(netlist):
-    """Instance name, nets and parameters of every device line, in netlist order."""
-    found = []
-    for block in netlist.split("\n\n"):
-        lines = [line.lstrip("+ ").strip() for line in block.strip().splitlines()]
-        if lines and lines[0].startswith("x"):
-            params = dict(re.findall(r"(\w+)='([^']*)'", lines[3]))
-            found.append((lines[0][1:], lines[1].split(), lines[2], params))
-    return found
+from layout_helpers import assert_refused, region, texts, mos_instances
 
 
 def gates(canvas):
@@ -39,7 +19,7 @@ def test_ports():
 
 def test_devices_sizes_and_ratios():
     mirror = Mirror(name="m", w=1.5, l=0.5, fingers=2, reference=1, outputs=(1, 4))
-    devices = instances(mirror.netlist())
+    devices = mos_instances(mirror.netlist())
     assert ".SUBCKT m" in mirror.netlist()
     assert len(devices) == 1 + 1 + 4 + 2
     for _, _, model, params in devices:
@@ -53,7 +33,7 @@ def test_devices_sizes_and_ratios():
 
 
 def test_row_form_has_one_gate_and_no_reference():
-    devices = instances(Mirror(name="m", device="sg13_lv_pmos", reference=None, outputs=(4,)).netlist())
+    devices = mos_instances(Mirror(name="m", device="sg13_lv_pmos", reference=None, outputs=(4,)).netlist())
     assert len(devices) == 6
     assert all(model == "sg13_lv_pmos" for _, _, model, _ in devices)
     assert not any(name.startswith("ref") for name, _, _, _ in devices)
@@ -63,7 +43,7 @@ def test_row_form_has_one_gate_and_no_reference():
 @pytest.mark.parametrize("dummies", [1, 2])
 def test_dummies_tied_to_source(dummies):
     mirror = Mirror(name="m", outputs=(2,), dummies=dummies)
-    devices = instances(mirror.netlist())
+    devices = mos_instances(mirror.netlist())
     tied = [nets for name, nets, _, _ in devices if name.startswith("dummy")]
     assert tied == [["s", "s", "s", "b"]] * (2 * dummies)
     assert [name for name, _, _, _ in devices[:dummies]] == [f"dummy_{index}" for index in range(dummies)]
@@ -81,7 +61,7 @@ def test_interdigitation_spreads_and_centres_reference():
     assert spread([2, 2]) == [0, 1, 1, 0]
     order = spread([1, 1, 4])
     assert order.count(2) == 4 and order.index(0) in (2, 3)
-    names = [name for name, _, _, _ in instances(Mirror(name="m", outputs=(2,)).netlist())]
+    names = [name for name, _, _, _ in mos_instances(Mirror(name="m", outputs=(2,)).netlist())]
     assert names == ["dummy_0", "out1_0", "ref_0", "out1_1", "dummy_1"]
 
 
@@ -103,7 +83,7 @@ def test_layout_units_ring_and_labels(device, tap):
 def test_one_more_output_unit_moves_both_views():
     small = Mirror(name="m", outputs=(2,))
     large = Mirror(name="m", outputs=(3,))
-    assert len(instances(large.netlist())) == len(instances(small.netlist())) + 1
+    assert len(mos_instances(large.netlist())) == len(mos_instances(small.netlist())) + 1
     small_canvas = small.draw(new_layout())
     large_canvas = large.draw(new_layout())
     assert gates(large_canvas) - gates(small_canvas) == 2
@@ -114,7 +94,7 @@ def test_one_more_output_unit_moves_both_views():
 def test_finger_width_moves_both_views():
     narrow = Mirror(name="m", w=1.0)
     wide = Mirror(name="m", w=2.0)
-    assert instances(wide.netlist())[0][3]["w"] == "4u"
+    assert mos_instances(wide.netlist())[0][3]["w"] == "4u"
     assert wide.draw(new_layout()).cell.bbox().height() - narrow.draw(new_layout()).cell.bbox().height() == 1000
 
 
@@ -138,10 +118,4 @@ def test_finger_width_moves_both_views():
     ],
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
-    fields = dict(name="m")
-    fields.update(change)
-    with pytest.raises(ParameterError) as error:
-        Mirror(**fields).write(tmp_path / "netlist", tmp_path / "gds")
-    assert error.value.name == parameter
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(Mirror, dict(name="m"), change, parameter, tmp_path)

@@ -4,8 +4,10 @@ import pytest
 
 from huiprimitives.base import read_metadata
 from huiprimitives.errors import ParameterError
-from huiprimitives.layout import LAYERS, new_layout
+from huiprimitives.layout import new_layout
 from huiprimitives.resistor_array import ResistorArray
+
+from layout_helpers import assert_refused, region, texts
 
 
 def instances(array):
@@ -42,14 +44,6 @@ def solve(array):
         voltages.update(zip(nodes, np.linalg.solve(matrix, vector)))
     current = sum(voltages["p"] - voltages[b if a == "p" else a] for a, b, _ in units if "p" in (a, b))
     return voltages, 1.0 / current
-
-
-def region(canvas, name):
-    return db.Region(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).merged()
-
-
-def texts(canvas, name):
-    return sorted(text.string for text in db.Texts(canvas.cell.begin_shapes_rec(canvas.layout.layer(*LAYERS[name]))).each())
 
 
 def box(um):
@@ -166,10 +160,4 @@ def test_drawn_width_is_checked(tmp_path):
     ],
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
-    fields = dict(name="rf", w=1.0, l=4.0)
-    fields.update(change)
-    with pytest.raises(ParameterError) as error:
-        ResistorArray(**fields).write(tmp_path / "netlist", tmp_path / "gds")
-    assert error.value.name == parameter
-    assert parameter in str(error.value)
-    assert list(tmp_path.iterdir()) == []
+    assert_refused(ResistorArray, dict(name="rf", w=1.0, l=4.0), change, parameter, tmp_path)
