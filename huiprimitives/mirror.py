@@ -1,9 +1,8 @@
 from dataclasses import dataclass
 
 from . import rules
-from .base import Primitive
 from .errors import ParameterError
-from .mos import MosRows, Unit, check_mos, unit_devices, with_dummies
+from .mos import MosPrimitive, Unit, with_dummies
 
 
 def spread(counts):
@@ -18,19 +17,14 @@ def spread(counts):
 
 
 @dataclass(frozen=True, kw_only=True)
-class Mirror(Primitive):
+class Mirror(MosPrimitive):
     """A diode-connected reference and its outputs, or with reference=None a plain row of devices, all on one gate."""
 
-    device: str = "sg13_lv_nmos"
-    w: float = 1.0
-    l: float = 0.5
-    fingers: int = 2
     reference: int | None = 1
     outputs: tuple = (1,)
-    dummies: int = 1
 
     def validate(self):
-        check_mos(self)
+        super().validate()
         if self.reference is not None:
             rules.count("reference", self.reference)
         if not isinstance(self.outputs, (tuple, list)) or not self.outputs:
@@ -58,12 +52,8 @@ class Mirror(Primitive):
             counts.insert(0, self.reference)
         return with_dummies([groups[index] for index in spread(counts)], self.dummies)
 
-    def devices(self):
-        return unit_devices([self.units()], self.device, self.w, self.l, self.fingers)
-
-    def ring_net(self):
-        return "b"
+    def rows(self):
+        return [self.units()]
 
     def draw_into(self, canvas):
-        rows = MosRows(canvas, self.device, self.w, self.l, self.fingers)
-        rows.draw([self.units()], tracks=self.output_names, shared_gate=self.gate)
+        self.mos_rows(canvas).draw(self.rows(), tracks=self.output_names, shared_gate=self.gate)

@@ -8,6 +8,7 @@ from ihp_hdl21.pdk_data import IhpMosParams
 from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 
 from . import rules
+from .base import Primitive
 from .draw import CONT_ENCLOSURE, VIA, contacts, guard_ring
 from .layout import nm
 
@@ -54,12 +55,35 @@ class Unit:
 DUMMY = Unit("dummy")
 
 
-def check_mos(primitive):
-    rules.device("device", primitive.device, rules.MOS_DEVICES)
-    rules.finger("w", primitive.w)
-    rules.length("l", primitive.l, rules.MOS_MIN_L)
-    rules.count("fingers", primitive.fingers)
-    rules.count("dummies", primitive.dummies)
+@dataclass(frozen=True, kw_only=True)
+class MosPrimitive(Primitive):
+    """Sizes shared by the primitives built from rows of equal MOS units; w is the width of one finger."""
+
+    device: str = "sg13_lv_nmos"
+    w: float = 1.0
+    l: float = 0.5
+    fingers: int = 2
+    dummies: int = 1
+
+    def validate(self):
+        rules.device("device", self.device, rules.MOS_DEVICES)
+        rules.finger("w", self.w)
+        rules.length("l", self.l, rules.MOS_MIN_L)
+        rules.count("fingers", self.fingers)
+        rules.count("dummies", self.dummies)
+
+    def ring_net(self):
+        return "b"
+
+    def rows(self):
+        """Rows of units, each list one row from left to right, dummies included."""
+        raise NotImplementedError
+
+    def devices(self):
+        return unit_devices(self.rows(), self.device, self.w, self.l, self.fingers)
+
+    def mos_rows(self, canvas):
+        return MosRows(canvas, self.device, self.w, self.l, self.fingers)
 
 
 def microns(value):
