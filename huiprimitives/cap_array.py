@@ -1,4 +1,3 @@
-import math
 from dataclasses import dataclass
 
 from hdl21.prefix import µ
@@ -7,7 +6,7 @@ from ihp_hdl21.primitives import CAP_CMIM
 
 from . import rules
 from .base import Primitive
-from .draw import guard_ring, snap
+from .draw import frame, grow, guard_ring, snap, snap_up
 from .errors import ParameterError
 
 MIM_MIN_AREA = 1.3
@@ -36,10 +35,6 @@ EXIT_PAD = (0.35, 0.1)
 RING_WIDTH = 0.42
 
 
-def grid_up(value_um):
-    return math.ceil(round(value_um * 200, 6)) / 200
-
-
 @dataclass(frozen=True, kw_only=True)
 class CapArray(Primitive):
     """Grid of equal cap_cmim units in parallel, inside rings of dummy units and a ptap ring."""
@@ -56,7 +51,7 @@ class CapArray(Primitive):
         rules.length("w", self.w, rules.CMIM_MIN, MIM_MAX)
         rules.length("l", self.l, rules.CMIM_MIN, MIM_MAX)
         if self.w * self.l < MIM_MIN_AREA - 1e-9:
-            raise ParameterError("l", self.l, f"w * l at least {MIM_MIN_AREA} um2 (MIM.f); with w = {self.w} um, l at least {grid_up(MIM_MIN_AREA / self.w)} um")
+            raise ParameterError("l", self.l, f"w * l at least {MIM_MIN_AREA} um2 (MIM.f); with w = {self.w} um, l at least {snap_up(MIM_MIN_AREA / self.w)} um")
         rules.count("rows", self.rows, 1, MAX_UNITS)
         rules.count("columns", self.columns, 1, MAX_UNITS)
         rules.count("dummies", self.dummies, 1, MAX_RINGS)
@@ -171,21 +166,9 @@ class CapArray(Primitive):
         return points
 
 
-def grow(box, by):
-    x1, y1, x2, y2 = box
-    return (round(x1 - by, 4), round(y1 - by, 4), round(x2 + by, 4), round(y2 + by, 4))
-
-
-def frame(inner, outer):
-    """Four boxes that fill outer around the hole inner."""
-    x1, y1, x2, y2 = inner
-    X1, Y1, X2, Y2 = outer
-    return [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
-
-
 def topmetal1_plate(active):
     """The joined top plate, widened to the TopMetal1 minimum over a single small unit."""
     x1, y1, x2, y2 = grow(active, TOPMETAL1_OVER_MIM)
-    widen_x = max(0.0, grid_up((TOPMETAL1_MIN - (x2 - x1)) / 2))
-    widen_y = max(0.0, grid_up((TOPMETAL1_MIN - (y2 - y1)) / 2))
+    widen_x = max(0.0, snap_up((TOPMETAL1_MIN - (x2 - x1)) / 2))
+    widen_y = max(0.0, snap_up((TOPMETAL1_MIN - (y2 - y1)) / 2))
     return (round(x1 - widen_x, 4), round(y1 - widen_y, 4), round(x2 + widen_x, 4), round(y2 + widen_y, 4))

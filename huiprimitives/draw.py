@@ -14,7 +14,25 @@ NWELL_OVER_NTAP = 0.31
 
 
 def snap(value_um):
+    """Down to the 5 nm grid."""
     return math.floor(value_um * 200 + 1e-9) / 200
+
+
+def snap_up(value_um):
+    """Up to the 5 nm grid."""
+    return math.ceil(value_um * 200 - 1e-9) / 200
+
+
+def grow(box, by):
+    x1, y1, x2, y2 = box
+    return (round(x1 - by, 4), round(y1 - by, 4), round(x2 + by, 4), round(y2 + by, 4))
+
+
+def frame(inner, outer):
+    """Four boxes that fill outer around the hole inner: bottom, top, left, right."""
+    x1, y1, x2, y2 = inner
+    X1, Y1, X2, Y2 = outer
+    return [(X1, Y1, X2, y1), (X1, y2, X2, Y2), (X1, y1, x1, y2), (x2, y1, X2, y2)]
 
 
 def cut_array(canvas, layer, x1, y1, x2, y2, size, space):
@@ -38,13 +56,7 @@ def contacts(canvas, x1, y1, x2, y2):
 
 
 def ring_boxes(inner, width):
-    x1, y1, x2, y2 = inner
-    return [
-        (x1 - width, y1 - width, x2 + width, y1),
-        (x1 - width, y2, x2 + width, y2 + width),
-        (x1 - width, y1, x1, y2),
-        (x2, y1, x2 + width, y2),
-    ]
+    return frame(inner, grow(inner, width))
 
 
 def guard_ring(canvas, inner, tap, net, width=RING_WIDTH, label=True):

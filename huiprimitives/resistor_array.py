@@ -6,7 +6,7 @@ from ihp_hdl21.primitives import RPPD
 
 from . import rules
 from .base import Primitive
-from .draw import VIA, guard_ring, snap
+from .draw import VIA, guard_ring, snap, snap_up
 from .errors import ParameterError
 from .layout import nm
 
@@ -163,8 +163,8 @@ class ResistorArray(Primitive):
         inner = (
             snap(outline.left / 1000 - RING_CLEARANCE),
             snap(reach[0]),
-            -snap(-((len(strips) - 1) * pitch + outline.right / 1000 + RING_CLEARANCE)),
-            -snap(-reach[1]),
+            snap_up((len(strips) - 1) * pitch + outline.right / 1000 + RING_CLEARANCE),
+            snap_up(reach[1]),
         )
         guard_ring(canvas, inner, "ptap", "body")
 
