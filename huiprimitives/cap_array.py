@@ -8,6 +8,7 @@ from . import rules
 from .base import Primitive
 from .draw import frame, grow, guard_ring, snap, snap_up
 from .errors import ParameterError
+from .layout import microns
 
 MIM_MIN_AREA = 1.3
 MIM_MAX = 30.0
@@ -98,7 +99,7 @@ class CapArray(Primitive):
     # schematic
 
     def devices(self):
-        params = IhpCapParams(w=self.w * µ, l=self.l * µ)
+        params = IhpCapParams(w=microns(self.w) * µ, l=microns(self.l) * µ)
         active = []
         dummy = []
         for column, row, is_dummy in self.units():

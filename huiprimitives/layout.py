@@ -1,3 +1,5 @@
+from decimal import Decimal
+
 import klayout.db as db
 
 from .errors import ParameterError
@@ -43,6 +45,11 @@ LAYERS = {
 
 def nm(value_um):
     return int(round(value_um * 1000))
+
+
+def microns(value_um):
+    """The value rounded to 1 nm as an exact decimal, for netlist and PCell sizes."""
+    return Decimal(nm(value_um)) / 1000
 
 
 def on_grid(name, value_um):

@@ -1,6 +1,5 @@
 import math
 from dataclasses import dataclass
-from decimal import Decimal
 
 import klayout.db as db
 from hdl21.prefix import µ
@@ -10,7 +9,7 @@ from ihp_hdl21.primitives import LV_NMOS, LV_PMOS
 from . import rules
 from .base import Primitive
 from .draw import CONT_ENCLOSURE, VIA, contacts, guard_ring
-from .layout import nm
+from .layout import microns, nm
 
 KIT_MODULES = {"sg13_lv_nmos": LV_NMOS, "sg13_lv_pmos": LV_PMOS}
 PCELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
@@ -84,10 +83,6 @@ class MosPrimitive(Primitive):
 
     def mos_rows(self, canvas):
         return MosRows(canvas, self.device, self.w, self.l, self.fingers)
-
-
-def microns(value):
-    return Decimal(nm(value)) / 1000
 
 
 def with_dummies(units, dummies):

@@ -8,7 +8,7 @@ from . import rules
 from .base import Primitive
 from .draw import VIA, guard_ring, snap, snap_up
 from .errors import ParameterError
-from .layout import nm
+from .layout import microns, nm
 
 DEVICES = ("rppd",)
 
@@ -22,11 +22,6 @@ TRACK_OFFSET = 0.6
 # ring pSD must clear the PCell EXTBlock by 0.31 um (EXTB.c)
 RING_CLEARANCE = 0.45
 RING_OVER_TRACK = 0.2
-
-
-def micro(value_um):
-    value = round(value_um, 4)
-    return (int(value) if value == int(value) else value) * µ
 
 
 @dataclass(frozen=True, kw_only=True)
@@ -93,7 +88,7 @@ class ResistorArray(Primitive):
         return left + units + right
 
     def devices(self):
-        params = IhpResParams(w=micro(self.w), l=micro(self.l))
+        params = IhpResParams(w=microns(self.w) * µ, l=microns(self.l) * µ)
         return [(name, RPPD, params, {"p": bottom, "n": top, "b": "body"}) for _, name, bottom, top in self.strips()]
 
     def draw_into(self, canvas):
