@@ -34,6 +34,7 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "TopMetal1.pin": (126, 2),
     "TopMetal1.text": (126, 25),
+    "TopMetal2": (134, 0),
     "NWell": (31, 0),
     "MIM": (36, 0),
     "Vmim": (129, 0),
