@@ -5,8 +5,9 @@ STAMP := $(VENV)/.installed
 
 NETLIST := build/netlist
 GDS := build/gds
+CHECKS := build/checks
 
-.PHONY: all venv views update-views test signoff clean
+.PHONY: all venv views update-views check-layout test signoff clean
 
 all: signoff
 
@@ -26,7 +27,10 @@ update-views: views
 	rm -f views/netlist/*.spice
 	cp $(NETLIST)/*.spice views/netlist/
 
-signoff: views
+check-layout: $(STAMP)
+	$(PYTHON) -m rules.check_layout --gds $(GDS) --reports $(CHECKS)
+
+signoff: views check-layout
 	signoff run signoff/sipm_tia.toml
 
 test: $(STAMP)

@@ -1,0 +1,76 @@
+import argparse
+import sys
+from pathlib import Path
+
+from huiprimitives.cells import FIRST_CELLS
+
+from . import guard_rings, lu_b, wide_space
+from .common import CheckError, read_gds, worst
+
+CHECKS = (
+    ("guard rings and dummies", "guard_rings"),
+    ("LU.b", "lu_b"),
+    ("wide-metal spacing", "wide_space"),
+)
+
+
+def check_cell(name, gds_dir, report_dir):
+    """Report lines of every own check on one cell, and whether all of them passed."""
+    gds = Path(gds_dir) / f"{name}.gds"
+    layout, cell = read_gds(gds, name)
+    results = {
+        "guard_rings": guard_rings.check(gds, layout, cell, Path(report_dir) / f"{name}.lyrdb"),
+        "lu_b": lu_b.check(layout, cell),
+        "wide_space": wide_space.check(layout, cell),
+    }
+    lines = []
+    for title, key in CHECKS:
+        findings = results[key]
+        lines += [finding.line() for finding in findings]
+        if findings:
+            lines.append(f"{name}: {title} fails {len(findings)} times, worst: {worst(findings).line()}")
+        else:
+            lines.append(f"{name}: {title} passes{detail(key, layout, cell)}")
+    return lines, not any(results.values())
+
+
+def detail(key, layout, cell):
+    if key != "lu_b":
+        return ""
+    distances = lu_b.distances(layout, cell)
+    if not distances:
+        return " (no N+ outside a well)"
+    x, y, distance = max(distances, key=lambda found: found[2])
+    return f" (farthest N+ {distance:.3f} um from a substrate tie at ({x:.3f}, {y:.3f}) um)"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m rules.check_layout", description="own layout checks of the built cells")
+    parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
+    parser.add_argument("--reports", default="build/checks", help="folder for the reports")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell in huiprimitives/cells.py)")
+    args = parser.parse_args(argv)
+
+    names = args.cells or [cell.name for cell in FIRST_CELLS]
+    reports = Path(args.reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    failed = []
+    for name in names:
+        try:
+            lines, passed = check_cell(name, args.gds, reports)
+        except CheckError as error:
+            lines, passed = [f"{name}: cannot be checked: {error}"], False
+        (reports / f"{name}.txt").write_text("\n".join(lines) + "\n")
+        print("\n".join(lines))
+        if not passed:
+            failed.append(name)
+
+    if failed:
+        print(f"check-layout: {len(failed)} of {len(names)} cells fail: {', '.join(failed)}")
+        return 1
+    print(f"check-layout: all {len(names)} cells pass")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

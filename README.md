@@ -7,11 +7,11 @@ Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the 
 On a fresh machine with the tools below, these two commands are the whole set-up:
 
 ```
-make        # builds the virtual environment, every view from source, and runs the sign-off
+make        # builds the virtual environment, every view from source, runs the own layout checks and the sign-off
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, and then runs `signoff run signoff/sipm_tia.toml`, failing when it fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`), and then runs `signoff run signoff/sipm_tia.toml`, failing when either fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -19,6 +19,7 @@ Tools needed on the machine:
 |---|---|
 | `signoff` | the project's sign-off (DRC, LVS and extraction of every cell, the specification, the committed views). Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that every miss is on `signoff/pending`. |
 | ngspice 45 | the project's own simulations |
+| KLayout 0.30 (`klayout` on PATH) | the own DRC deck `rules/primitives.drc`, run in batch mode |
 | IHP SG13G2 PDK in `$PDK_ROOT/ihp-sg13g2` | models, SG13_dev PCells and rule decks |
 | Python 3.11 | the virtual environment |
 
@@ -32,6 +33,7 @@ The packages named in the specification were all served from PyPI at the pinned 
 |---|---|
 | `huiprimitives/` | the primitives, the cell list (`cells.py`) and the build (`python -m huiprimitives.build`) |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
+| `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests |
-| `doc/` | the reference manual (`primitives.rst`) and the design review table |
+| `tests/` | unit tests, and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
+| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`) and the design review table |
