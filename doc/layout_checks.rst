@@ -35,7 +35,7 @@ The KLayout DRC deck ``rules/primitives.drc`` finds the devices and the rings fr
 
 GR.a to GR.d report "guard ring missing", which is also what the planted fault ``tests/faults/drop_guard_ring.patch`` must produce.
 
-The Python check then reads the cell's generator metadata (the KLayout meta information ``huiprimitives`` that every primitive writes), which supplies only the expected ring net and the boxes of the dummies. A cell without this metadata fails with rule META. Connectivity is extracted from the flattened cell with KLayout's LayoutToNetlist, from diffusion and poly through every via up to TopMetal1 and the MIM plate, with net names taken from the text labels on Metal1 to TopMetal1. Diffusion is cut by the gates and poly by the rppd body, so a device's terminals are separate nets unless the wiring joins them.
+The Python check then reads the cell's generator metadata (the KLayout meta information ``huiprimitives`` that every primitive writes), which supplies only the expected ring net and the boxes of the dummies. A cell without this metadata, or with metadata that does not hold a ring net name and a list of boxes of four numbers, fails with rule META. Connectivity is extracted from the flattened cell with KLayout's LayoutToNetlist, from diffusion and poly through every via up to TopMetal1 and the MIM plate, with net names taken from the text labels on Metal1 to TopMetal1. Diffusion is cut by the gates and poly by the rppd body, so a device's terminals are separate nets unless the wiring joins them.
 
 .. list-table:: Rules of the Python check
    :header-rows: 1
@@ -96,7 +96,7 @@ Wide-metal spacing
      - 50.0 um
      - 5.0 um
 
-The kit's deck checks the metal against its wide part in a two-layer separation check, and the wide part's own edges then shield two wide lines from each other. Run on two 2 um wide Metal2 lines 0.22 um apart over 10 um, the kit's ``run_drc.py`` reported no M2.e violation, while a 2 um line beside a 0.2 um line at the same space was reported. This check takes the space within the layer and reports both cases. Metal with edges off 45 degrees cannot be opened exactly and fails as undecided. TM2.bR is applied everywhere, inductor areas included, which the kit exempts.
+The kit's deck checks the metal against its wide part in a two-layer separation check, and the wide part's own edges then shield two wide lines from each other. In a run of the kit's ``run_drc.py --no_feol --no_density`` on a test cell with two 2 um wide Metal2 lines 0.22 um apart over 10 um, and beside them a 2 um line next to a 0.2 um line at the same space, only the second pair was reported as M2.e. This check takes the space within the layer and reports both cases. Metal with edges off 45 degrees cannot be opened exactly and fails as undecided. TM2.bR is applied everywhere, inductor areas included, which the kit exempts.
 
 Worst finding
 -------------

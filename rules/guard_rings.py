@@ -200,7 +200,7 @@ def dummy_findings(name, nets, dummies, ring_net):
         rows.setdefault((kind, box.bottom, box.top), []).append(box)
     for row in rows.values():
         row.sort(key=lambda box: box.left)
-        for end in {id(row[0]): row[0], id(row[-1]): row[-1]}.values():
+        for end in row[:1] + row[1:][-1:]:
             if (end.left, end.bottom, end.right, end.top) not in expected:
                 findings.append(Finding(name, "DM.a", "row ends in a device, not a dummy", *place(end, dbu)))
 
@@ -213,7 +213,7 @@ def dummy_findings(name, nets, dummies, ring_net):
         kind = drawn[key]
         terminals = nets.terminals(kind, box)
         if not terminals or None in terminals or len({net[0] for net in terminals}) > 1:
-            findings.append(Finding(name, "DM.c", f"dummy not tied: its {len(terminals)} terminals are on more than one net", *place(box, dbu)))
+            findings.append(Finding(name, "DM.c", "dummy not tied: its terminals are not on one net", *place(box, dbu)))
             continue
         label = terminals[0][1]
         if kind == "mos" and not label:
@@ -223,14 +223,29 @@ def dummy_findings(name, nets, dummies, ring_net):
     return findings
 
 
+def readable(metadata):
+    """The metadata holds a ring net name and a list of dummy boxes of four numbers each."""
+    if not isinstance(metadata, dict) or not isinstance(metadata.get("ring_net"), str) or not metadata["ring_net"]:
+        return False
+    dummies = metadata.get("dummies")
+    if not isinstance(dummies, list):
+        return False
+    return all(
+        isinstance(box, (list, tuple)) and len(box) == 4 and all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in box)
+        for box in dummies
+    )
+
+
 def check(gds, layout, cell, report):
     """Findings of the deck and of the ring net and dummy rules for one cell."""
     name = cell.name
     findings = run_deck(gds, name, report)
     metadata = read_metadata(cell)
     middle = place(cell.bbox(), layout.dbu)
-    if metadata is None or "ring_net" not in metadata or "dummies" not in metadata:
+    if metadata is None:
         return findings + [Finding(name, "META", "no generator metadata: the ring net and the dummy positions are unknown", *middle)]
+    if not readable(metadata):
+        return findings + [Finding(name, "META", f"garbled generator metadata: {metadata!r}", *middle)]
     nets = Nets(layout, cell)
     findings += ring_findings(name, nets, metadata["ring_net"], middle)
     findings += dummy_findings(name, nets, metadata["dummies"], metadata["ring_net"])

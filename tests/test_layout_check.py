@@ -11,7 +11,7 @@ from huiprimitives.layout import new_layout
 from huiprimitives.mirror import Mirror
 from huiprimitives.resistor_array import ResistorArray
 from rules import check_layout, guard_rings
-from rules.common import CheckError, read_gds
+from rules.common import CheckError, Finding, read_gds, worst
 
 from rule_layouts import box, new_cell, write
 
@@ -263,6 +263,19 @@ def test_missing_metadata_fails_with_its_own_message(tmp_path):
     assert "no generator metadata" in findings[0].line()
 
 
+@pytest.mark.parametrize(
+    "garbled",
+    [dict(ring_net="", dummies=[]), dict(ring_net="b"), dict(ring_net="b", dummies=[[0.0, 0.37, 1.66]]), dict(ring_net="b", dummies=[["0", 0, 1, 1]]), "b"],
+)
+def test_garbled_metadata(tmp_path, garbled):
+    def replace(canvas):
+        canvas.cell.add_meta_info(db.LayoutMetaInfo(META_KEY, garbled, None, True))
+
+    findings = findings_of(DiffPair(name="pair"), tmp_path, replace)
+    assert rules_of(findings) == ["META"]
+    assert "garbled generator metadata" in findings[0].message
+
+
 # inputs that cannot be checked
 
 
@@ -271,10 +284,19 @@ def test_missing_and_garbled_gds(tmp_path):
         read_gds(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x00\x03" + b"not a stream" * 8)
-    with pytest.raises(CheckError):
+    with pytest.raises(CheckError, match="not a readable GDS"):
         read_gds(garbled)
     with pytest.raises(CheckError):
         guard_rings.run_deck(garbled, "garbled", tmp_path / "garbled.lyrdb")
+
+    layout, cell = new_cell()
+    tap_ring(layout, cell)
+    truncated = write(layout, cell, tmp_path)
+    truncated.write_bytes(truncated.read_bytes()[:-30])
+    with pytest.raises(CheckError, match="not a readable GDS"):
+        read_gds(truncated)
+    with pytest.raises(CheckError, match="no cell absent"):
+        read_gds(write(layout, cell, tmp_path), "absent")
 
 
 def test_report_that_cannot_be_read(tmp_path):
@@ -299,7 +321,37 @@ def test_deck_without_klayout(tmp_path, monkeypatch):
         guard_rings.run_deck(path, cell.name, tmp_path / "deck.lyrdb")
 
 
+def test_report_marker_that_is_no_shape(tmp_path):
+    database = rdb.ReportDatabase("odd")
+    categories = [database.create_category(rule) for rule in guard_rings.DECK_RULES]
+    item = database.create_item(database.create_cell("cell").rdb_id(), categories[0].rdb_id())
+    item.add_value("no shape here")
+    database.save(str(tmp_path / "odd.lyrdb"))
+    with pytest.raises(CheckError, match="not a shape"):
+        guard_rings.read_report(tmp_path / "odd.lyrdb", "cell")
+
+
 # the command
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_finding_in_both_orders(order):
+    small = Finding("cell", "M2.e", "small", 0.0, 0.0, 0.005)
+    large = Finding("cell", "M1.e", "large", 1.0, 0.0, 0.02)
+    assert worst([small, large][::order]) is large
+    assert worst([]) is None
+
+
+@pytest.mark.parametrize("far_first", [True, False])
+def test_pass_line_names_the_farthest_n_plus(far_first):
+    layout, cell = new_cell()
+    box(layout, cell, "Activ", -0.5, -0.5, 0.5, 0.5)
+    box(layout, cell, "pSD", -0.6, -0.6, 0.6, 0.6)
+    box(layout, cell, "Cont", -0.08, -0.08, 0.08, 0.08)
+    areas = [(-12.0, -11.0), (6.0, 7.0)]
+    for x1, x2 in areas if far_first else areas[::-1]:
+        box(layout, cell, "Activ", x1, -0.5, x2, 0.5)
+    assert check_layout.detail("lu_b", layout, cell).startswith(" (farthest N+ 11.500 um from a substrate tie at (-11.500, 0.000)")
 
 
 def test_command_passes_a_clean_cell_and_fails_a_missing_one(tmp_path, capsys):

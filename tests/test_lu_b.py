@@ -3,7 +3,7 @@ import math
 import pytest
 
 from rules import lu_b
-from rules.common import CheckError, read_gds, worst
+from rules.common import CheckError, worst
 from rule_layouts import box, new_cell, write
 
 
@@ -151,17 +151,3 @@ def test_cell_too_large_to_scale():
     with pytest.raises(CheckError, match="too large"):
         lu_b.check(layout, cell)
 
-
-def test_missing_gds(tmp_path):
-    with pytest.raises(CheckError, match="no such GDS file"):
-        read_gds(tmp_path / "absent.gds")
-
-
-def test_garbled_gds(tmp_path):
-    layout, cell = new_cell()
-    box(layout, cell, "Activ", 0, 0, 1, 1)
-    path = write(layout, cell, tmp_path)
-    path.write_bytes(path.read_bytes()[:-30])
-
-    with pytest.raises(CheckError, match="not a readable GDS file"):
-        read_gds(path)

@@ -153,11 +153,3 @@ def test_undecidable_geometry_raises():
     with pytest.raises(CheckError, match="off the 0.004 um database grid"):
         check(coarse, cell)
 
-
-def test_unreadable_gds(tmp_path):
-    with pytest.raises(CheckError, match="no such GDS"):
-        read_gds(tmp_path / "absent.gds")
-    garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
-    with pytest.raises(CheckError):
-        read_gds(garbled)
