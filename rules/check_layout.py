@@ -18,11 +18,13 @@ def check_cell(name, gds_dir, report_dir):
     """Report lines of every own check on one cell, and whether all of them passed."""
     gds = Path(gds_dir) / f"{name}.gds"
     layout, cell = read_gds(gds, name)
+    distances = lu_b.distances(layout, cell)
     results = {
         "guard_rings": guard_rings.check(gds, layout, cell, Path(report_dir) / f"{name}.lyrdb"),
-        "lu_b": lu_b.check(layout, cell),
+        "lu_b": lu_b.findings(name, distances),
         "wide_space": wide_space.check(layout, cell),
     }
+    details = {"lu_b": farthest(distances)}
     lines = []
     for title, key in CHECKS:
         findings = results[key]
@@ -30,14 +32,11 @@ def check_cell(name, gds_dir, report_dir):
         if findings:
             lines.append(f"{name}: {title} fails {len(findings)} times, worst: {worst(findings).line()}")
         else:
-            lines.append(f"{name}: {title} passes{detail(key, layout, cell)}")
+            lines.append(f"{name}: {title} passes{details.get(key, '')}")
     return lines, not any(results.values())
 
 
-def detail(key, layout, cell):
-    if key != "lu_b":
-        return ""
-    distances = lu_b.distances(layout, cell)
+def farthest(distances):
     if not distances:
         return " (no N+ outside a well)"
     x, y, distance = max(distances, key=lambda found: found[2])

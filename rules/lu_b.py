@@ -110,13 +110,18 @@ def distances(layout, cell):
 
 
 def check(layout, cell):
-    findings = []
-    for x, y, distance in distances(layout, cell):
+    return findings(cell.name, distances(layout, cell))
+
+
+def findings(name, measured):
+    """Findings of the areas in measured, as distances() gives them, that lie beyond the limit."""
+    found = []
+    for x, y, distance in measured:
         if distance == math.inf:
             message = f"N+ area outside a well with no substrate tie in the cell (limit {LIMIT:.3f} um)"
         elif distance > LIMIT:
             message = f"N+ area {distance:.3f} um from the nearest substrate tie, limit {LIMIT:.3f} um"
         else:
             continue
-        findings.append(Finding(cell.name, RULE, message, x, y, distance - LIMIT))
-    return findings
+        found.append(Finding(name, RULE, message, x, y, distance - LIMIT))
+    return found

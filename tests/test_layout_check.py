@@ -10,7 +10,7 @@ from huiprimitives.guard_ring import GuardRing
 from huiprimitives.layout import new_layout
 from huiprimitives.mirror import Mirror
 from huiprimitives.resistor_array import ResistorArray
-from rules import check_layout, guard_rings
+from rules import check_layout, guard_rings, lu_b
 from rules.common import CheckError, Finding, read_gds, worst
 
 from rule_layouts import box, new_cell, write
@@ -351,7 +351,7 @@ def test_pass_line_names_the_farthest_n_plus(far_first):
     areas = [(-12.0, -11.0), (6.0, 7.0)]
     for x1, x2 in areas if far_first else areas[::-1]:
         box(layout, cell, "Activ", x1, -0.5, x2, 0.5)
-    assert check_layout.detail("lu_b", layout, cell).startswith(" (farthest N+ 11.500 um from a substrate tie at (-11.500, 0.000)")
+    assert check_layout.farthest(lu_b.distances(layout, cell)).startswith(" (farthest N+ 11.500 um from a substrate tie at (-11.500, 0.000)")
 
 
 def test_command_passes_a_clean_cell_and_fails_a_missing_one(tmp_path, capsys):
