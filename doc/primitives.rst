@@ -5,7 +5,7 @@ Every primitive is a frozen parameter class in ``huiprimitives``. One instance g
 
 Sizes are given in um on the 5 nm grid. Every parameter is checked when the instance is made, and a bad value raises ``huiprimitives.ParameterError``, whose message names the parameter and its allowed range. The kit is ``ihp-sg13g2``, the only one accepted.
 
-Ratios are made by repeating unit devices, never by ``m`` on a subcircuit. Every dummy is drawn, netlisted and tied off, because LVS drops only shorted dummies. Each cell stores its ring net and the boxes of its dummies in the GDS as KLayout meta information under the key ``huiprimitives``.
+Ratios are made by repeating unit devices, never by ``m`` on a subcircuit. Every dummy is drawn, netlisted and tied off, because LVS drops only shorted dummies. Each cell stores its ring net and the boxes of its dummies in the GDS as KLayout meta information under the key ``huiprimitives``. The own layout check (``make check-layout``, described in ``layout_checks.rst``) reads these two facts and finds everything else from the layers.
 
 The cells built for the amplifier are listed in ``huiprimitives/cells.py`` and built by ``make views``.
 
@@ -41,7 +41,7 @@ guard_ring
      - 0.42
      - at least 0.42 um
 
-A lone ring holds no device, so the sign-off's LVS does not compare it (see ``signoff/pending``). Its unit test checks instead that the Activ and Metal1 each form one closed loop around the box, that every side is contacted, that the implant covers the ring and that the net is labelled.
+A lone ring holds no device, so the sign-off's LVS does not compare it (see ``signoff/pending``). Its unit test checks instead that the Activ and Metal1 each form one closed loop around the box, that every side is contacted, that the implant covers the ring and that the net is labelled. The own layout check also runs on the built cell and requires a closed, contacted and strapped ring on its net.
 
 .. code-block:: python
 
