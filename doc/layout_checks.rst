@@ -106,4 +106,4 @@ When a check fails, its verdict line repeats the worst finding. For LU.b that is
 Tests
 -----
 
-The tests in ``tests/test_layout_check.py``, ``tests/test_lu_b.py`` and ``tests/test_wide_space.py`` draw small layouts in memory and write them to pytest's temporary folder, so no GDS is committed. They hold a clean case of every primitive, a case just past and just inside each limit (a ring gap of one 5 nm grid step, a contact reach of 1.005 and 0.995 um, a tie at 20.005 and 19.995 um on an axis and on a diagonal, each spacing 5 nm under and at its value, each width and run 5 nm over and at its threshold), and missing or garbled inputs that must fail. Two figures are compared with a hand calculation of the same geometry. An N+ box from (0, 0) to (1, 1) um and a tie from (10, 20) to (11, 21) um give 22.361 um, the distance from (0, 0) to (10, 20). A 2 um and a 0.2 um Metal2 line 0.2 um apart that overlap from y = 6.5 to 10 um give a space of 0.200 um over a run of 3.500 um.
+The tests in ``tests/test_layout_check.py``, ``tests/test_lu_b.py`` and ``tests/test_wide_space.py`` draw small layouts in memory and write them to pytest's temporary folder, so no GDS is committed. They hold a clean case of every primitive, a case just past and just inside each limit (a ring gap of one 5 nm grid step, a contact reach of 1.005 and 0.995 um, a tie at 20.005 and 19.995 um on an axis and on a diagonal, and for every spacing rule the space 5 nm under and at its value and the width and run 5 nm over and at their thresholds), and missing or garbled inputs that must fail. Two figures are compared with a hand calculation of the same geometry. An N+ box from (0, 0) to (1, 1) um and a tie from (10, 20) to (11, 21) um give 22.361 um, the distance from (0, 0) to (10, 20). A 2 um and a 0.2 um Metal2 line 0.2 um apart that overlap from y = 6.5 to 10 um give a space of 0.200 um over a run of 3.500 um.

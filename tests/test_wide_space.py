@@ -11,7 +11,7 @@ from rule_layouts import box, label, new_cell, write
 RULE = {rule.name: rule for rule in RULES}
 
 # neighbour widths stay below every wide threshold of their layer
-NEIGHBOUR = {"Metal1": 0.2, "Metal3": 0.2, "Metal4": 0.2, "TopMetal2": 2.0}
+NEIGHBOUR = {"Metal1": 0.2, "Metal2": 0.2, "Metal3": 0.2, "Metal4": 0.2, "Metal5": 0.2, "TopMetal2": 2.0}
 
 
 def wide_and_neighbour(name, width, space, run):
@@ -42,7 +42,7 @@ def test_clean_layout():
     assert check(layout, cell) == []
 
 
-@pytest.mark.parametrize("name", ["M1.e", "M3.e", "M4.f", "TM2.bR"])
+@pytest.mark.parametrize("name", [rule.name for rule in RULES])
 def test_thresholds(name):
     rule = RULE[name]
     width, space, run = rule.width + 0.005, rule.space - 0.005, rule.run + 0.005
