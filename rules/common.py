@@ -61,10 +61,6 @@ def region(layout, cell, name):
     return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
-def microns(layout, value):
-    return value * layout.dbu
-
-
 def centre(layout, box):
     middle = box.center()
     return round(middle.x * layout.dbu, 3), round(middle.y * layout.dbu, 3)

@@ -8,7 +8,7 @@ import klayout.rdb as rdb
 from huiprimitives.base import read_metadata
 from huiprimitives.layout import LAYERS
 
-from .common import CheckError, Finding
+from .common import CheckError, Finding, centre
 
 DECK = Path(__file__).with_name("primitives.drc")
 DECK_RULES = ("GR.a", "GR.b", "GR.c", "GR.d", "GR.e", "GR.f")
@@ -97,6 +97,7 @@ class Nets:
         def shapes(name):
             return db.Region(flat.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
 
+        self.layout = layout
         self.dbu = layout.dbu
         self.activ = shapes("Activ")
         self.gatpoly = shapes("GatPoly")
@@ -165,11 +166,6 @@ class Nets:
         return self.nets("MIM", self.mim & inside) + [self.net("Metal5", self.point(polygon)) for polygon in (self.mim & inside).each()]
 
 
-def place(box, dbu):
-    middle = box.center()
-    return round(middle.x * dbu, 3), round(middle.y * dbu, 3)
-
-
 def ring_findings(name, nets, ring_net, middle):
     findings = []
     carried = 0
@@ -202,24 +198,24 @@ def dummy_findings(name, nets, dummies, ring_net):
         row.sort(key=lambda box: box.left)
         for end in row[:1] + row[1:][-1:]:
             if (end.left, end.bottom, end.right, end.top) not in expected:
-                findings.append(Finding(name, "DM.a", "row ends in a device, not a dummy", *place(end, dbu)))
+                findings.append(Finding(name, "DM.a", "row ends in a device, not a dummy", *centre(nets.layout, end)))
 
     # each dummy drawn and tied
     for key in sorted(expected):
         box = db.Box(*key)
         if key not in drawn:
-            findings.append(Finding(name, "DM.b", "dummy missing: no device unit at this dummy position", *place(box, dbu)))
+            findings.append(Finding(name, "DM.b", "dummy missing: no device unit at this dummy position", *centre(nets.layout, box)))
             continue
         kind = drawn[key]
         terminals = nets.terminals(kind, box)
         if not terminals or None in terminals or len({net[0] for net in terminals}) > 1:
-            findings.append(Finding(name, "DM.c", "dummy not tied: its terminals are not on one net", *place(box, dbu)))
+            findings.append(Finding(name, "DM.c", "dummy not tied: its terminals are not on one net", *centre(nets.layout, box)))
             continue
         label = terminals[0][1]
         if kind == "mos" and not label:
-            findings.append(Finding(name, "DM.c", "dummy floating: its terminals reach no labelled net", *place(box, dbu)))
+            findings.append(Finding(name, "DM.c", "dummy floating: its terminals reach no labelled net", *centre(nets.layout, box)))
         elif kind != "mos" and label != ring_net:
-            findings.append(Finding(name, "DM.c", f"dummy not tied to the ring net '{ring_net}' but to '{label}'", *place(box, dbu)))
+            findings.append(Finding(name, "DM.c", f"dummy not tied to the ring net '{ring_net}' but to '{label}'", *centre(nets.layout, box)))
     return findings
 
 
@@ -241,7 +237,7 @@ def check(gds, layout, cell, report):
     name = cell.name
     findings = run_deck(gds, name, report)
     metadata = read_metadata(cell)
-    middle = place(cell.bbox(), layout.dbu)
+    middle = centre(layout, cell.bbox())
     if metadata is None:
         return findings + [Finding(name, "META", "no generator metadata: the ring net and the dummy positions are unknown", *middle)]
     if not readable(metadata):
