@@ -105,8 +105,8 @@ class Nets:
         self.mim = shapes("MIM")
         psd = shapes("pSD")
         nwell = shapes("NWell")
-        self.rings = ((self.activ & psd) - nwell).merged() + ((self.activ - psd) & nwell).merged()
-        self.rings = db.Region([polygon for polygon in self.rings.each() if polygon.holes() > 0])
+        taps = ((self.activ & psd) - nwell).merged() + ((self.activ - psd) & nwell).merged()
+        self.rings = db.Region([polygon for polygon in taps.each() if polygon.holes() > 0])
 
         self.netlister = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, flat, []))
 
@@ -163,7 +163,8 @@ class Nets:
         if kind == "rppd":
             heads = (self.gatpoly - self.polyres).interacting(db.Region(box.enlarged(1, 1)))
             return self.nets("GatPoly", heads)
-        return self.nets("MIM", self.mim & inside) + [self.net("Metal5", self.point(polygon)) for polygon in (self.mim & inside).each()]
+        plates = self.mim & inside
+        return self.nets("MIM", plates) + self.nets("Metal5", plates)
 
 
 def ring_findings(name, nets, ring_net, middle):

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from huiprimitives.layout import LAYERS
+from huiprimitives.layout import LAYERS, nm
 
 
 def new_cell(name="probe"):
@@ -14,14 +14,14 @@ def new_cell(name="probe"):
 def box(layout, cell, layer, x1, y1, x2, y2):
     """One box on a drawing layer, corners in um."""
     index = layout.layer(*LAYERS[layer])
-    shape = db.Box(round(min(x1, x2) * 1000), round(min(y1, y2) * 1000), round(max(x1, x2) * 1000), round(max(y1, y2) * 1000))
+    shape = db.Box(nm(min(x1, x2)), nm(min(y1, y2)), nm(max(x1, x2)), nm(max(y1, y2)))
     cell.shapes(index).insert(shape)
     return shape
 
 
 def label(layout, cell, layer, text, x, y):
     index = layout.layer(*LAYERS[layer])
-    cell.shapes(index).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+    cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
 def write(layout, cell, folder):

@@ -7,7 +7,7 @@ from huiprimitives.base import META_KEY
 from huiprimitives.cap_array import CapArray
 from huiprimitives.diff_pair import DiffPair
 from huiprimitives.guard_ring import GuardRing
-from huiprimitives.layout import new_layout
+from huiprimitives.layout import new_layout, nm
 from huiprimitives.mirror import Mirror
 from huiprimitives.resistor_array import ResistorArray
 from rules import check_layout, guard_rings, lu_b
@@ -41,7 +41,7 @@ def rules_of(findings):
 def erase(canvas, layer, x1, y1, x2, y2):
     """Cut a box out of the top cell's own shapes on one layer."""
     shapes = canvas.cell.shapes(canvas.layer(layer))
-    left = db.Region(shapes) - db.Region(db.Box(round(x1 * 1000), round(y1 * 1000), round(x2 * 1000), round(y2 * 1000)))
+    left = db.Region(shapes) - db.Region(db.Box(nm(x1), nm(y1), nm(x2), nm(y2)))
     shapes.clear()
     shapes.insert(left)
 
