@@ -27,4 +27,7 @@ class DiffPair(MosPrimitive):
         return [with_dummies(upper, self.dummies), with_dummies(lower, self.dummies)]
 
     def draw_into(self, canvas):
-        self.mos_rows(canvas).draw(self.rows(), tracks=("da", "db", "ga", "gb"), joins=(("da", "ga"), ("db", "gb")))
+        # the second row is the first turned half round with a and b swapped, tracks and joins
+        # included, so every coupling of side a has its equal on side b
+        tracks = (("da", "db", "gb", "ga"), ("db", "da", "ga", "gb"))
+        self.mos_rows(canvas).draw(self.rows(), tracks=tracks, joins=(("da", "ga"), ("db", "gb")))

@@ -31,6 +31,8 @@ class Mirror(MosPrimitive):
             raise ParameterError("outputs", self.outputs, "a tuple of one or more unit counts, each an integer of 1 or more")
         for count in self.outputs:
             rules.count("outputs", count)
+        # a list given for outputs is kept as a tuple, so the frozen cell stays hashable
+        object.__setattr__(self, "outputs", tuple(self.outputs))
 
     @property
     def gate(self):
@@ -56,4 +58,4 @@ class Mirror(MosPrimitive):
         return [self.units()]
 
     def draw_into(self, canvas):
-        self.mos_rows(canvas).draw(self.rows(), tracks=self.output_names, shared_gate=self.gate)
+        self.mos_rows(canvas).draw(self.rows(), tracks=(self.output_names,), shared_gate=self.gate)

@@ -29,6 +29,7 @@ VIA_END = 0.05
 BAR_INSET = 0.02
 TRACK_WIDTH = 0.24
 TRACK_SPACE = 0.21
+M2_SPACE = 0.21
 TRACK_PITCH = TRACK_WIDTH + TRACK_SPACE
 
 # clearances from the inside edge of the ring
@@ -66,9 +67,7 @@ class MosPrimitive(Primitive):
 
     def validate(self):
         rules.device("device", self.device, rules.MOS_DEVICES)
-        rules.finger("w", self.w)
-        rules.length("l", self.l, rules.MOS_MIN_L)
-        rules.count("fingers", self.fingers)
+        rules.mos_size(self.w, self.l, self.fingers)
         rules.count("dummies", self.dummies)
 
     def ring_net(self):
@@ -193,20 +192,26 @@ class MosRows:
     def draw(self, rows, tracks=(), shared_gate=None, joins=((), ())):
         """Draw one or two rows of units, their tracks and the ring.
 
-        tracks lists the nets that get a Metal3 track, from the rail outward. The gates on
-        shared_gate join in one labelled Metal1 bar, which only a single row supports. joins
-        names the nets whose tracks in the two rows are tied by Metal2 at the left and right end.
+        tracks gives for each row the nets that get a Metal3 track, from the rail outward. The
+        gates on shared_gate join in one labelled Metal1 bar, which only a single row supports.
+        joins names the nets whose tracks in the two rows are tied by Metal2 at the left and
+        right end. The second row takes its gate vias on the last stripe of each unit, so two
+        rows whose units, track orders and joins swap sides under a half turn are drawn as an
+        exact half-turn image of themselves.
         """
         stubs = []
         for number, units in enumerate(rows):
             stubs += self.draw_row(units, number, shared_gate)
 
-        # a lone row may run its tracks over the rail; a pair leaves one track space across it
-        track_start = TRACK_SPACE / 2 if len(rows) > 1 else -RAIL_WIDTH / 2
+        # a lone row may run its tracks over the rail; a pair keeps its inner tracks apart far
+        # enough that the two rows' stubs to them, which may share an x, clear Metal2 spacing
+        stub_clear = M2_SPACE / 2 + VIA / 2 + VIA_END - TRACK_WIDTH / 2
+        track_start = round(max(TRACK_SPACE / 2, stub_clear), 3) if len(rows) > 1 else -RAIL_WIDTH / 2
+        floor = M2_SPACE / 2 if len(rows) > 1 else None
         levels = {}
         for number, units in enumerate(rows):
             present = {net for unit in units for net in (unit.gate, unit.drain)}
-            for index, net in enumerate(net for net in tracks if net in present and net != shared_gate):
+            for index, net in enumerate(net for net in tracks[number] if net in present and net != shared_gate):
                 levels[number, net] = round(track_start + index * TRACK_PITCH, 3)
 
         left_x = min(x for _, _, x, _ in stubs)
@@ -231,7 +236,7 @@ class MosRows:
             track_y = levels[number, net] + TRACK_WIDTH / 2
             self.cut("Via2", x, track_y, flip)
             self.cut("Via1", x, via_y, flip)
-            self.stub(x, min(track_y, via_y), max(track_y, via_y), flip)
+            self.stub(x, min(track_y, via_y), max(track_y, via_y), flip, floor)
 
         # joiners between the two rows
         for net, x in joiners:
@@ -252,10 +257,12 @@ class MosRows:
                 self.implant(rows[number], number == 1)
         return self.ring()
 
-    def stub(self, x, y1, y2, flip):
+    def stub(self, x, y1, y2, flip, floor=None):
+        """A Metal2 stub over two vias, grown to its least length at both ends, its low end kept at or above floor."""
         y1, y2 = y1 - VIA / 2 - VIA_END, y2 + VIA / 2 + VIA_END
         grow = math.ceil(max(0.0, STUB_MIN_LENGTH - (y2 - y1)) * 100 - 1e-6) / 200
-        self.box("Metal2", x - STUB_WIDTH / 2, y1 - grow, x + STUB_WIDTH / 2, y2 + grow, flip)
+        low = y1 - grow if floor is None else max(min(y1, floor), y1 - grow)
+        self.box("Metal2", x - STUB_WIDTH / 2, low, x + STUB_WIDTH / 2, y2 + 2 * grow - (y1 - low), flip)
 
     def draw_row(self, units, number, shared_gate):
         flip = number == 1
@@ -298,8 +305,12 @@ class MosRows:
             if unit.gate == shared_gate:
                 shared.append(x)
                 continue
-            via_x = self.stripe_x(x, 0)
-            self.box("Metal1", via_x - VIA / 2 - VIA_END, bar[0], x + self.pad_x[1] - BAR_INSET, bar[1], flip)
+            if number == 0:
+                via_x = self.stripe_x(x, 0)
+                self.box("Metal1", via_x - VIA / 2 - VIA_END, bar[0], x + self.pad_x[1] - BAR_INSET, bar[1], flip)
+            else:
+                via_x = self.stripe_x(x, len(shape.stripes) - 1)
+                self.box("Metal1", x + self.pad_x[0] + BAR_INSET, bar[0], via_x + VIA / 2 + VIA_END, bar[1], flip)
             stubs.append((number, unit.gate, via_x, (bar[0] + bar[1]) / 2))
 
         if shared:

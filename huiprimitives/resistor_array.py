@@ -38,8 +38,8 @@ class ResistorArray(Primitive):
 
     def validate(self):
         rules.device("device", self.device, DEVICES)
-        rules.length("w", self.w, rules.RPPD_MIN_W)
-        rules.length("l", self.l, rules.RPPD_MIN_L)
+        rules.length("w", self.w, rules.RPPD_MIN_W, rules.RPPD_MAX)
+        rules.length("l", self.l, rules.RPPD_MIN_L, rules.RPPD_MAX)
         rules.count("series", self.series)
         rules.count("parallel", self.parallel)
         rules.count("dummies", self.dummies)

@@ -1,3 +1,5 @@
+import math
+
 from .errors import ParameterError
 from .layout import on_grid
 
@@ -7,6 +9,15 @@ MOS_MIN_W = 0.15
 MOS_MIN_L = 0.13
 MOS_FINGER_FREE = 0.30
 MOS_FINGER_STEP_NM = 10
+
+# the largest sizes the kit's KLayout technology parameters give the sg13_lv PCells and rppd
+# (nmos_maxW, nmos_maxL, nmos_maxNG, the same for pmos, rppd_maxW and rppd_maxL in
+# libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json); a PCell's w is its width over
+# all its fingers
+MOS_MAX_W = 10.0
+MOS_MAX_L = 10.0
+MOS_MAX_FINGERS = 100
+RPPD_MAX = 1000.0
 
 RPPD_MIN_W = 0.5
 RPPD_MIN_L = 0.5
@@ -43,6 +54,17 @@ def finger(name, value):
     if value < MOS_FINGER_FREE and width_nm % MOS_FINGER_STEP_NM:
         raise ParameterError(name, value, f"at least {MOS_MIN_W} um, and a multiple of {MOS_FINGER_STEP_NM} nm below {MOS_FINGER_FREE} um")
     return value
+
+
+def mos_size(w, l, fingers):
+    """Finger width, length and finger count of one sg13_lv device, within the PCell's bounds."""
+    finger("w", w)
+    length("l", l, MOS_MIN_L, MOS_MAX_L)
+    count("fingers", fingers, 1, MOS_MAX_FINGERS)
+    if fingers * w > MOS_MAX_W + 1e-9:
+        widest = math.floor(MOS_MAX_W / fingers * 200 + 1e-6) / 200
+        raise ParameterError("w", w, f"at most {widest} um with {fingers} fingers: a device is at most {MOS_MAX_W} um wide over all its fingers")
+    return w, l, fingers
 
 
 def name(value):

@@ -3,7 +3,7 @@ import pytest
 
 from huiprimitives.base import read_metadata
 from huiprimitives.diff_pair import DiffPair
-from huiprimitives.layout import new_layout
+from huiprimitives.layout import LAYERS, new_layout
 
 from layout_helpers import assert_refused, region, texts, mos_instances
 
@@ -106,6 +106,9 @@ def test_finger_width_moves_both_views():
         (dict(l=0.302), "l"),
         (dict(fingers=0), "fingers"),
         (dict(fingers=-2), "fingers"),
+        (dict(fingers=101, w=0.15), "fingers"),
+        (dict(l=10.005), "l"),
+        (dict(w=2.505, fingers=4), "w"),
         (dict(repeat=0), "repeat"),
         (dict(repeat=-1), "repeat"),
         (dict(dummies=0), "dummies"),
@@ -115,3 +118,17 @@ def test_finger_width_moves_both_views():
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
     assert_refused(DiffPair, dict(name="p"), change, parameter, tmp_path)
+
+
+@pytest.mark.parametrize("device, repeat", [("sg13_lv_pmos", 1), ("sg13_lv_nmos", 2)])
+def test_half_turn_image(device, repeat):
+    # sides a and b see the same wiring only if the drawing equals itself turned half round
+    canvas = DiffPair(name="p", device=device, repeat=repeat).draw(new_layout())
+    box = canvas.cell.bbox()
+    turn = db.Trans(2, False, box.left + box.right, box.bottom + box.top)
+    # pins and labels mark one place per net, so they are left out
+    drawn = [name for name in LAYERS if not name.endswith((".text", ".pin")) and not region(canvas, name).is_empty()]
+    assert {"Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Via1", "Via2"} <= set(drawn)
+    for name in drawn:
+        shapes = region(canvas, name)
+        assert (shapes ^ shapes.transformed(turn)).is_empty(), name

@@ -107,6 +107,10 @@ def test_finger_width_moves_both_views():
         (dict(l=0.12), "l"),
         (dict(l=0.503), "l"),
         (dict(fingers=0), "fingers"),
+        (dict(fingers=101, w=0.15), "fingers"),
+        (dict(l=10.005), "l"),
+        (dict(w=5.005, fingers=2), "w"),
+        (dict(w=0.2, fingers=51), "w"),
         (dict(reference=0), "reference"),
         (dict(reference=-1), "reference"),
         (dict(outputs=(0,)), "outputs"),
@@ -119,3 +123,16 @@ def test_finger_width_moves_both_views():
 )
 def test_bad_parameters_write_nothing(tmp_path, change, parameter):
     assert_refused(Mirror, dict(name="m"), change, parameter, tmp_path)
+
+
+def test_largest_sizes_build(tmp_path):
+    # 10 um over both fingers and 10 um long, the bounds themselves
+    Mirror(name="m", w=5.0, l=10.0, fingers=2).write(tmp_path, tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["m.gds", "m.spice"]
+    assert Mirror(name="m", w=0.15, fingers=66).fingers == 66
+
+
+def test_outputs_list_kept_as_tuple():
+    mirror = Mirror(name="m", outputs=[2, 1])
+    assert mirror.outputs == (2, 1)
+    assert hash(mirror) == hash(Mirror(name="m", outputs=(2, 1)))

@@ -147,6 +147,8 @@ def test_drawn_width_is_checked(tmp_path):
         (dict(l=0.4), "l"),
         (dict(w=1.002), "w"),
         (dict(l=20.747), "l"),
+        (dict(w=1000.005), "w"),
+        (dict(l=1000.005), "l"),
         (dict(series=0), "series"),
         (dict(parallel=-1), "parallel"),
         (dict(dummies=0), "dummies"),

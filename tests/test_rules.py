@@ -39,3 +39,14 @@ def test_device_and_kit_names():
         rules.device("device", "sg13_hv_nmos", rules.MOS_DEVICES)
     with pytest.raises(ParameterError, match="kit = 'nokit'"):
         check_kit("nokit")
+
+
+def test_size_bounds_are_the_kits():
+    import json
+    from huiprimitives.kit import pdk_root
+    tech = json.loads((pdk_root() / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json").read_text())["techParams"]
+    for device in ("nmos", "pmos"):
+        assert tech[f"{device}_maxW"] == f"{rules.MOS_MAX_W:g}u"
+        assert tech[f"{device}_maxL"] == f"{rules.MOS_MAX_L:g}u"
+        assert tech[f"{device}_maxNG"] == str(rules.MOS_MAX_FINGERS)
+    assert tech["rppd_maxW"] == tech["rppd_maxL"] == "1m" and rules.RPPD_MAX == 1000.0
