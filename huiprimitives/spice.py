@@ -43,8 +43,12 @@ def run(folder, deck, figures, *, timeout):
             text=True,
             timeout=timeout,
         )
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"ngspice on {deck} timed out after {timeout} s") from None
+    except subprocess.TimeoutExpired as stopped:
+        # keep what ngspice wrote before it was stopped; the streams may come back as bytes
+        partial = "".join(text if isinstance(text, str) else text.decode(errors="replace") for text in (stopped.stdout, stopped.stderr) if text)
+        log = folder / f"{Path(deck).name}.log"
+        log.write_text(partial + f"\n[stopped: timed out after {timeout} s]\n")
+        raise SpiceError(f"ngspice on {deck} timed out after {timeout} s; its output so far is in {log}") from None
 
     # exit status and error lines
     output = done.stdout + done.stderr

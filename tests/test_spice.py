@@ -1,3 +1,5 @@
+import subprocess
+
 import pytest
 
 from huiprimitives import spice
@@ -75,9 +77,23 @@ def test_unprepared_folder_fails_to_load_model(folder):
         spice.run(folder, "deck.cir", ["id"], timeout=60)
 
 
-def test_timeout_raises(folder):
+def test_timeout_raises_and_keeps_a_log(folder):
     with pytest.raises(SpiceError, match="timed out"):
         spice.simulate(folder, deck(control="tran 1p 1m"), ["id"], timeout=1)
+    assert "timed out after 1 s" in (folder / "deck.cir.log").read_text()
+
+
+@pytest.mark.parametrize("partial", [b"id = 4.0e-04\n", "id = 4.0e-04\n"])
+def test_timeout_keeps_partial_output(folder, monkeypatch, partial):
+    def stopped(command, **options):
+        raise subprocess.TimeoutExpired(command, options["timeout"], output=partial, stderr=None)
+
+    monkeypatch.setattr(subprocess, "run", stopped)
+    with pytest.raises(SpiceError, match="deck.cir.log"):
+        spice.simulate(folder, deck(), ["id"], timeout=5)
+    log = (folder / "deck.cir.log").read_text()
+    assert log.startswith("id = 4.0e-04\n")
+    assert "timed out after 5 s" in log
 
 
 def test_missing_ngspice_raises(folder, monkeypatch):
