@@ -7,7 +7,7 @@ NETLIST := build/netlist
 GDS := build/gds
 CHECKS := build/checks
 
-.PHONY: all venv views update-views check-layout test signoff clean
+.PHONY: all venv views update-views check-layout check-symmetry test signoff clean
 
 all: signoff
 
@@ -30,7 +30,12 @@ update-views: views
 check-layout: $(STAMP)
 	$(PYTHON) -m rules.check_layout --gds $(GDS) --reports $(CHECKS)
 
-signoff: views check-layout
+check-symmetry: $(STAMP)
+	signoff extract signoff/sipm_tia.toml $$($(PYTHON) -m huiprimitives.measure.couplings --list)
+	$(PYTHON) -m huiprimitives.measure.couplings --extracted build/extracted --report $(CHECKS)/symmetry.txt
+	$(PYTHON) -m huiprimitives.measure.step_charge --extracted build/extracted --run build/runs/step_charge --report $(CHECKS)/step_charge.txt
+
+signoff: views check-layout check-symmetry
 	signoff run signoff/sipm_tia.toml
 
 test: $(STAMP)
