@@ -3,7 +3,7 @@ Primitives
 
 Every primitive is a frozen parameter class in ``huiprimitives``. One instance gives two views from the same sizes: ``module()`` returns the Hdl21 module with the kit's devices (``sg13_lv_nmos``, ``sg13_lv_pmos``, ``rppd`` and ``cap_cmim``), and ``draw()`` returns the KLayout cell drawn with the SG13_dev PCells. ``write(netlist_dir, gds_dir)`` writes ``CELL.spice`` and ``CELL.gds``. Both views are made in memory first, so a failure writes nothing.
 
-Sizes are given in um on the 5 nm grid. Every parameter is checked when the instance is made, and a bad value raises ``huiprimitives.ParameterError``, whose message names the parameter and its allowed range. The kit is ``ihp-sg13g2``, the only one accepted.
+Sizes are given in um on the 5 nm grid. Every parameter is checked when the instance is made, and a bad value raises ``huiprimitives.ParameterError``, whose message names the parameter and its allowed range. The kit is ``ihp-sg13g2``, the only one accepted. The largest sizes are those of the kit's PCell technology parameters (``nmos_maxW``, ``nmos_maxL``, ``nmos_maxNG``, the same for ``pmos``, and ``rppd_maxW``, ``rppd_maxL`` in ``libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json``): a MOS device at most 10 um wide over all its fingers, 10 um long and with 100 fingers, and an rppd unit at most 1 mm wide and long. A larger device is made by repeating units.
 
 Ratios are made by repeating unit devices, never by ``m`` on a subcircuit. Every dummy is drawn, netlisted and tied off, because LVS drops only shorted dummies. Each cell stores its ring net and the boxes of its dummies in the GDS as KLayout meta information under the key ``huiprimitives``. The own layout check (``make check-layout``, described in ``layout_checks.rst``) reads these two facts and finds everything else from the layers.
 
@@ -80,19 +80,19 @@ mirror
      - ``sg13_lv_nmos`` or ``sg13_lv_pmos``
    * - ``w``
      - 1.0
-     - finger width in um, at least 0.15, a multiple of 10 nm below 0.3 um
+     - finger width in um, at least 0.15, a multiple of 10 nm below 0.3 um, with fingers × w at most 10 um
    * - ``l``
      - 0.5
-     - at least 0.13 um
+     - 0.13 to 10 um
    * - ``fingers``
      - 2
-     - 1 or more per unit
+     - 1 to 100 per unit
    * - ``reference``
      - 1
      - units of the reference, 1 or more, or ``None`` for the row form
    * - ``outputs``
      - ``(1,)``
-     - a tuple of unit counts, one per output, each 1 or more
+     - a tuple of unit counts, one per output, each 1 or more (a list is kept as a tuple)
    * - ``dummies``
      - 1
      - dummy units at each row end, 1 or more
@@ -100,7 +100,7 @@ mirror
 diff_pair
 ---------
 
-``DiffPair`` draws two matched devices in common centroid. The upper row holds ABBA and the lower row BAAB, each ``repeat`` times, so each side has 4 × repeat units. The two rows are mirror images about a shared source rail.
+``DiffPair`` draws two matched devices in common centroid. The upper row holds ABBA and the lower row BAAB, each ``repeat`` times, so each side has 4 × repeat units. The lower row is the upper row turned half round about the centre of the shared source rail, with A and B swapped, and so are its tracks, stubs and row-end joins. Every wiring coupling of side A therefore has an equal on side B.
 
 .. list-table:: Ports, in netlist order
    :header-rows: 1
@@ -118,10 +118,46 @@ diff_pair
 
 ``device``, ``w``, ``l``, ``fingers`` and ``dummies`` are as for ``mirror``. ``repeat`` (default 1, 1 or more) sets the number of ABBA groups per row.
 
+Wiring symmetry
+~~~~~~~~~~~~~~~
+
+``make check-symmetry`` extracts every pair and mirror cell of ``huiprimitives/cells.py`` with ``signoff extract`` and reads the wiring capacitors of each extracted netlist, summed per pair of nets (``huiprimitives/measure/couplings.py``). In a pair, every coupling is compared with its mirror image, the same coupling with ``ga`` and ``gb`` and with ``da`` and ``db`` exchanged. The two must agree within a ratio of 1.10, or within 0.1 fF where both are below 1 fF, and the check fails otherwise. A coupling missing on one side counts as 0 fF there. The report in ``build/checks/symmetry.txt`` gives each mirrored coupling with its ratio and difference and names the worst one.
+
+The figures below come from ``make check-symmetry`` at commit caf17ef. The worst ratio of ``tia_input_pair`` is 1.000, because the drawing is an exact half-turn image.
+
+.. list-table:: Mirrored couplings of ``tia_input_pair``
+   :header-rows: 1
+
+   * - Coupling
+     - Side A (fF)
+     - Side B (fF)
+   * - own drain to gate (da-ga, db-gb)
+     - 2.774
+     - 2.774
+   * - opposite drain to gate (db-ga, da-gb)
+     - 0.092
+     - 0.092
+   * - gate to bulk (ga-b, gb-b)
+     - 2.151
+     - 2.151
+   * - gate to source (ga-s, gb-s)
+     - 1.039
+     - 1.039
+   * - drain to source (da-s, db-s)
+     - 1.473
+     - 1.473
+   * - drain to bulk (da-b, db-b)
+     - 0.115
+     - 0.115
+
+The couplings between the two sides have no mirror image and are reported only: 5.91 fF between the drains, which face each other on the two inner tracks, and 4.55 fF between the gates. A step-charge testbench (``huiprimitives/measure/step_charge.py``) simulates the extracted pair in ngspice. Each driven net steps in turn while every port sits on a DC source through 1 kOhm, with the devices biased off, and the charge through the sensed port's resistor gives the coupling. For the same run it reads 0.0916, 0.0918, 4.5465 and 5.9099 fF for db-ga, da-gb, ga-gb and da-db, within 0.5 % of the summed C lines, and ``make check-symmetry`` fails where the two differ by more than 10 %.
+
+For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. At commit caf17ef the single outputs of the first cells couple to the gate with 0.581 fF (``tia_tail_mirror``), 0.214 fF (``tia_load_mirror``), 0.160 fF (``tia_gain_load``) and 0.288 fF (``tia_follower``, to ``g``).
+
 MOS layout conventions
 ----------------------
 
-Both MOS primitives are built from the rows in ``huiprimitives/mos.py``. The units of a row are SG13_dev ``nmos`` or ``pmos`` PCells placed in one orientation at a pitch of the unit's Activ width plus 0.21 um. For fingers of 0.3 um or more the Activ width is fingers × (l + 0.38) + 0.30 um. Sources drop in Metal1 to a 0.30 um rail, 0.22 um below the Activ. The gates of a unit meet on a poly pad above the Activ, which is contacted under a 0.26 um Metal1 bar. In a mirror the bar runs along the whole row and the reference drains rise to it in Metal1. Every other net runs on a 0.24 um Metal3 track at a 0.45 um pitch over the row, reached by Metal2 stubs. In a pair, Metal2 at the row ends joins each net's tracks in the two rows (A nets on the left, B nets on the right).
+Both MOS primitives are built from the rows in ``huiprimitives/mos.py``. The units of a row are SG13_dev ``nmos`` or ``pmos`` PCells placed in one orientation at a pitch of the unit's Activ width plus 0.21 um. For fingers of 0.3 um or more the Activ width is fingers × (l + 0.38) + 0.30 um. Sources drop in Metal1 to a 0.30 um rail, 0.22 um below the Activ. The gates of a unit meet on a poly pad above the Activ, which is contacted under a 0.26 um Metal1 bar. In a mirror the bar runs along the whole row and the reference drains rise to it in Metal1. Every other net runs on a 0.24 um Metal3 track at a 0.45 um pitch over the row, reached by Metal2 stubs. In a pair the upper row's tracks run da, db, gb, ga from the rail outward and the lower row's db, da, ga, gb, so the drains sit next to the rail and no drain track lies next to the opposite gate. The inner tracks keep 0.13 um from the rail centre, so two stubs at one x in the two rows clear the Metal2 spacing, and a short stub that would reach closer to the rail is lengthened away from it instead. The upper row contacts each gate bar above its first stripe and the lower row above its last. Metal2 at the row ends joins each net's tracks in the two rows (A nets on the left, B nets on the right).
 
 The mirror spreads each device's units evenly along the row, mirrored about its middle, with the reference in the centre where it can be (reference 1 with outputs (1, 4) gives out2 out2 ref out1 out2 out2). Each row end carries ``dummies`` units whose gate, drain and source are tied to ``s``. A ptap ring, or an ntap ring in an NWell that also covers the devices, closes around everything on net ``b``. The cell's meta information holds ``ring_net`` ``b`` and the Activ box of every dummy in um.
 
@@ -162,10 +198,10 @@ resistor_array
      - Range
    * - ``w``
      - 1.0
-     - unit width in um, at least 0.5
+     - unit width in um, 0.5 to 1000
    * - ``l``
      - (required)
-     - unit length in um, at least 0.5
+     - unit length in um, 0.5 to 1000
    * - ``series``
      - 1
      - units in series per path, 1 or more

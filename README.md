@@ -11,7 +11,7 @@ make        # builds the virtual environment, every view from source, runs the o
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`), and then runs `signoff run signoff/sipm_tia.toml`, failing when either fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the pair and mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -31,9 +31,9 @@ The packages named in the specification were all served from PyPI at the pinned 
 
 | Path | Contents |
 |---|---|
-| `huiprimitives/` | the primitives, the cell list (`cells.py`) and the build (`python -m huiprimitives.build`) |
+| `huiprimitives/` | the primitives, the cell list (`cells.py`), the build (`python -m huiprimitives.build`) and the measurements on extracted cells (`measure/`) |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests, and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
+| `tests/` | unit tests, their hand-written inputs (`tests/cases/`), and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
 | `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`) and the design review table |
