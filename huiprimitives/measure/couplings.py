@@ -140,6 +140,13 @@ def mirror_report(name, path, gate, outputs):
     return lines, True
 
 
+def write_report(path, lines):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def report(cell, folder):
     path = Path(folder) / f"{cell.name}.spice"
     if isinstance(cell, DiffPair):
@@ -175,10 +182,7 @@ def main(argv=None):
             failed.append(name)
     lines.append(f"symmetry: {len(failed)} cells fail: {', '.join(failed)}" if failed else f"symmetry: all {len(args.cells or known)} cells pass")
 
-    report_path = Path(args.report)
-    report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_report(args.report, lines)
     return 1 if failed else 0
 
 

@@ -6,7 +6,7 @@ from .. import spice
 from ..cells import FIRST_CELLS
 from ..diff_pair import DiffPair
 from ..kit import pdk_root
-from .couplings import CouplingError, read_couplings
+from .couplings import CouplingError, read_couplings, write_report
 
 # each driven net steps in turn, one WINDOW apart; every port sits on its own source through
 # SENSE ohms, and the charge through a sensed port's resistor over the window is its coupling
@@ -112,10 +112,7 @@ def main(argv=None):
     lines = [f"{args.cell}: {line}" for line in lines]
     lines.append(f"{args.cell}: step charge {'agrees' if passed else 'disagrees'} with the C lines")
 
-    report = Path(args.report)
-    report.parent.mkdir(parents=True, exist_ok=True)
-    report.write_text("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    write_report(args.report, lines)
     return 0 if passed else 1
 
 
