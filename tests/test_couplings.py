@@ -33,25 +33,19 @@ def test_balanced_pair_passes():
     assert "db-ga against da-gb: 0.500 fF, 0.500 fF" in "\n".join(lines)
 
 
-@pytest.mark.parametrize("side_a, side_b, passed", [
-    ("2.0e-15", "2.19e-15", True),
-    ("2.0e-15", "2.21e-15", False),
-    ("2.21e-15", "2.0e-15", False),
-    ("2.19e-15", "2.0e-15", True),
+# da-ga against db-gb is judged by its ratio, db-ga against da-gb (both below 1 fF) by its difference
+@pytest.mark.parametrize("lines, side_a, side_b, passed", [
+    (("Cw2", "Cw3"), "2.0e-15", "2.19e-15", True),
+    (("Cw2", "Cw3"), "2.0e-15", "2.21e-15", False),
+    (("Cw2", "Cw3"), "2.21e-15", "2.0e-15", False),
+    (("Cw2", "Cw3"), "2.19e-15", "2.0e-15", True),
+    (("Cw4", "Cw5"), "0.50e-15", "0.59e-15", True),
+    (("Cw4", "Cw5"), "0.50e-15", "0.61e-15", False),
+    (("Cw4", "Cw5"), "0.61e-15", "0.50e-15", False),
+    (("Cw4", "Cw5"), "0.95e-15", "1.06e-15", False),
 ])
-def test_ratio_limit_either_side(tmp_path, side_a, side_b, passed):
-    _, result = pair_report("pair", with_values(tmp_path, Cw2=side_a, Cw3=side_b))
-    assert result == passed
-
-
-@pytest.mark.parametrize("side_a, side_b, passed", [
-    ("0.50e-15", "0.59e-15", True),
-    ("0.50e-15", "0.61e-15", False),
-    ("0.61e-15", "0.50e-15", False),
-    ("0.95e-15", "1.06e-15", False),
-])
-def test_small_couplings_by_difference(tmp_path, side_a, side_b, passed):
-    _, result = pair_report("pair", with_values(tmp_path, Cw4=side_a, Cw5=side_b))
+def test_limit_either_side(tmp_path, lines, side_a, side_b, passed):
+    _, result = pair_report("pair", with_values(tmp_path, **dict(zip(lines, (side_a, side_b)))))
     assert result == passed
 
 
