@@ -1,0 +1,376 @@
+import argparse
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from .. import spice
+from .corners import CORNERS
+
+COMMAND = "python -m huiprimitives.design.device_tables"
+TABLE = Path(__file__).resolve().parents[2] / "design" / "device_tables.csv"
+RUNS = Path("/tmp/runs/device_tables")
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+
+DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
+LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
+WIDTH_UM = 10.0
+FINGERS = 2
+GM_ID_PER_V = (5, 8, 10, 12, 15, 18, 20, 22, 24)
+
+# 1 mV steps from 0 V to VDD, so the point count is fixed by the supply
+STEP_V = 0.001
+
+# the model's operating-point values read on every sweep point
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol", "fug")
+
+KEYS = ("corner", "device", "l_um", "gm_id_per_v")
+FIGURES = (
+    "id_ua_per_um",
+    "vgs_v",
+    "vth_v",
+    "vdsat_v",
+    "gm_gds",
+    "gds_id_per_v",
+    "cgg_ff_per_um",
+    "ft_ghz",
+    "gmb_gm",
+)
+COLUMNS = KEYS + FIGURES
+TEXT_COLUMNS = ("corner", "device")
+
+# fT is worked out from gm and the total gate capacitance, and must agree with the model's own fug
+FT_AGREEMENT = 1e-3
+
+# q/k in K/V, so that q/kT = THERMAL_LIMIT / T bounds gm/Id from above (n = 1)
+THERMAL_LIMIT = 11604.5
+ZERO_CELSIUS = 273.15
+
+
+class DeviceTableError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Table:
+    path: Path
+    notes: tuple
+    rows: tuple
+
+
+# simulation
+
+def instance(device, index):
+    prefix = "xn" if device.endswith("nmos") else "xp"
+    return f"{prefix}{index}"
+
+
+def vector(device, index, quantity):
+    return f"@n.{instance(device, index)}.n{device}[{quantity}]"
+
+
+def deck(corner):
+    half = corner.vdd / 2
+    lines = [
+        f"* device tables, corner {corner.name}",
+        f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
+        f".temp {corner.temp}",
+        "",
+        "* the pmos gate follows the sweep with the opposite sign, source and bulk at ground",
+        "vsweep gn 0 0",
+        "ep gp 0 gn 0 -1",
+        f"vdn dn 0 {half:.6g}",
+        f"vdp dp 0 {-half:.6g}",
+    ]
+    for index, length in enumerate(LENGTHS_UM):
+        for device in DEVICES:
+            drain, gate = ("dn", "gn") if device.endswith("nmos") else ("dp", "gp")
+            lines.append(f"{instance(device, index)} {drain} {gate} 0 0 {device} w={WIDTH_UM:g}u l={length:g}u ng={FINGERS}")
+
+    names = [vector(device, index, quantity) for index in range(len(LENGTHS_UM)) for device in DEVICES for quantity in QUANTITIES]
+    lines += [
+        "",
+        ".control",
+        "save " + " ".join(names),
+        f"dc vsweep 0 {corner.vdd:.6g} {STEP_V:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=10",
+        "wrdata sweep.txt " + " ".join(names),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", names
+
+
+def read_sweep(path, names, corner):
+    """Columns of a wrdata file, checked against the vectors asked for and the sweep's point count."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeviceTableError(f"{path}: ngspice wrote no sweep")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise DeviceTableError(f"{path}: empty sweep")
+
+    header = lines[0].split()
+    expected = ["v-sweep"] + [name.lower() for name in names]
+    if [name.lower() for name in header] != expected:
+        raise DeviceTableError(f"{path}: unexpected columns {header[:4]}...")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise DeviceTableError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise DeviceTableError(f"{path}:{number}: unread line {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise DeviceTableError(f"{path}:{number}: value not finite")
+        rows.append(values)
+
+    data = np.array(rows)
+    count = round(corner.vdd / STEP_V) + 1
+    sweep = np.arange(count) * STEP_V
+    if len(data) != count or np.max(np.abs(data[:, 0] - sweep)) > STEP_V * 1e-3:
+        raise DeviceTableError(f"{path}: {len(data)} sweep points, expected {count} from 0 to {corner.vdd} V")
+    return {name: data[:, column] for column, name in enumerate(header)}
+
+
+def simulate_corner(corner, folder, timeout=600):
+    folder = spice.prepare(Path(folder) / corner.name)
+    text, names = deck(corner)
+    (folder / "sweep.txt").unlink(missing_ok=True)
+    (folder / "deck.cir").write_text(text)
+    spice.run(folder, "deck.cir", [], timeout=timeout)
+    columns = read_sweep(folder / "sweep.txt", names, corner)
+
+    sweeps = {}
+    for device in DEVICES:
+        for index, length in enumerate(LENGTHS_UM):
+            values = {quantity: columns[vector(device, index, quantity).lower()] for quantity in QUANTITIES}
+            values["vgs"] = columns["v-sweep"]
+            sweeps[device, length] = values
+    return sweeps
+
+
+# figures
+
+def figures(values):
+    """Table figures on every sweep point, per um of width where a figure scales with it."""
+    ids, gm, gds = values["ids"], values["gm"], values["gds"]
+    cgg = values["cgg"] + values["cgsol"] + values["cgdol"]
+
+    # near vgs = 0 in the cold corners the channel current is a few 10 fA and gm can come out
+    # negative, so the ratios are left unchecked here and checked only where at_gm_id uses them
+    with np.errstate(divide="ignore", invalid="ignore"):
+        return {
+            "gm_id_per_v": gm / ids,
+            "id_ua_per_um": ids / WIDTH_UM * 1e6,
+            "vgs_v": values["vgs"],
+            "vth_v": values["vth"],
+            "vdsat_v": values["vdss"],
+            "gm_gds": gm / gds,
+            "gds_id_per_v": gds / ids,
+            "cgg_ff_per_um": cgg / WIDTH_UM * 1e15,
+            "ft_ghz": gm / (2 * math.pi * cgg) / 1e9,
+            "gmb_gm": values["gmb"] / gm,
+            "fug_ghz": values["fug"] / 1e9,
+            "gm": gm,
+            "gds": gds,
+        }
+
+
+def at_gm_id(points, targets, temp):
+    """Figures at each reachable gm/Id target, and the targets that are not reached.
+
+    gm/Id is used from its peak towards VDD, where it must fall on every step. A target
+    above the peak or below the value at VDD is not reached."""
+    gm_id = points["gm_id_per_v"]
+    peak = int(np.argmax(np.where(np.isfinite(gm_id), gm_id, -np.inf)))
+    used = {name: series[peak:] for name, series in points.items()}
+    falling = used["gm_id_per_v"]
+
+    if not all(np.all(np.isfinite(series)) for series in used.values()):
+        raise DeviceTableError("a figure is not finite above the gm/Id peak")
+    if np.any(used["id_ua_per_um"] <= 0) or np.any(used["gm"] <= 0) or np.any(used["gds"] <= 0):
+        raise DeviceTableError("channel current, gm or gds not positive above the gm/Id peak")
+    if np.any(np.diff(falling) >= 0):
+        raise DeviceTableError("gm/Id does not fall steadily above its peak")
+    if falling[0] > THERMAL_LIMIT / (temp + ZERO_CELSIUS):
+        raise DeviceTableError(f"gm/Id peak {falling[0]:.1f} per V is above q/kT at {temp} C")
+
+    found, missed = {}, []
+    for target in targets:
+        if not falling[-1] <= target <= falling[0]:
+            missed.append(target)
+            continue
+
+        high = int(np.argmax(falling <= target))
+        low = max(high - 1, 0)
+        span = falling[low] - falling[high]
+        share = 0.0 if span == 0 else (falling[low] - target) / span
+
+        row = {name: float(series[low] + share * (series[high] - series[low])) for name, series in used.items()}
+        row["gm_id_per_v"] = float(target)
+        found[target] = row
+    return found, missed
+
+
+def build(folder=RUNS, corners=CORNERS, progress=None):
+    rows, missed = [], []
+    for corner in corners:
+        started = time.monotonic()
+        sweeps = simulate_corner(corner, folder)
+        for device in DEVICES:
+            for length in LENGTHS_UM:
+                try:
+                    found, skipped = at_gm_id(figures(sweeps[device, length]), GM_ID_PER_V, corner.temp)
+                except DeviceTableError as error:
+                    raise DeviceTableError(f"{corner.name} {device} l={length:g}: {error}") from None
+                if skipped:
+                    missed.append((corner.name, device, length, skipped))
+                for target, row in found.items():
+                    check_ft(corner, device, length, row)
+                    rows.append({"corner": corner.name, "device": device, "l_um": length, **row})
+        if progress:
+            progress(f"{corner.name}: {time.monotonic() - started:.1f} s")
+    return rows, missed
+
+
+def check_ft(corner, device, length, row):
+    if abs(row["ft_ghz"] / row["fug_ghz"] - 1) > FT_AGREEMENT:
+        raise DeviceTableError(
+            f"{corner.name} {device} l={length}: fT {row['ft_ghz']:.4g} GHz from gm and Cgg, the model gives {row['fug_ghz']:.4g} GHz"
+        )
+
+
+# csv
+
+def csv_text(rows, missed, corners=CORNERS):
+    lines = [
+        f"# generated by {COMMAND}; do not edit",
+        f"# ngspice operating points of sg13_lv_nmos and sg13_lv_pmos, w={WIDTH_UM:g}u ng={FINGERS}, vds = vdd/2, vsb = 0",
+        "# id is the channel current (ids). vgs, vth and vdsat are magnitudes, and vth and vdsat (vdss) are the model's own at the bias point",
+        "# cgg is the total gate capacitance (intrinsic and overlap), ft = gm / (2 pi cgg)",
+        "# gmb_gm is gmb/gm at the bias point (vsb = 0)",
+        "# each row is interpolated at its gm/id on the strong-inversion side of the peak of a 1 mV vgs sweep",
+    ]
+    for corner in corners:
+        lines.append(f"# corner {corner.name}: {corner.mos}, vdd {corner.vdd:.2f} V, {corner.temp:g} C")
+    targets = " ".join(f"{value:g}" for value in GM_ID_PER_V)
+    lines.append(f"# gm/id points are {targets} per V. A point that a device does not reach at a corner and length is left out and listed below.")
+    for corner, device, length, skipped in missed:
+        values = " ".join(f"{value:g}" for value in skipped)
+        lines.append(f"# not reached: {corner} {device} l={length:g} gm/id {values}")
+    if not missed:
+        lines.append("# every device reached every gm/id at every corner and length")
+
+    lines.append(",".join(COLUMNS))
+    for row in rows:
+        fields = [row["corner"], row["device"], f"{row['l_um']:g}", f"{row['gm_id_per_v']:g}"]
+        fields += [f"{row[name]:.4g}" for name in FIGURES]
+        lines.append(",".join(fields))
+    return "\n".join(lines) + "\n"
+
+
+def load(path):
+    """Rows of a device table, with every column checked and every value read as a number."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except FileNotFoundError:
+        raise DeviceTableError(f"{path}: no device table") from None
+
+    notes = []
+    while lines and lines[0].startswith("#"):
+        notes.append(lines.pop(0)[1:].strip())
+    if not lines:
+        raise DeviceTableError(f"{path}: no column line")
+
+    header = [name.strip() for name in lines[0].split(",")]
+    missing = [name for name in COLUMNS if name not in header]
+    unknown = [name for name in header if name not in COLUMNS]
+    if missing:
+        raise DeviceTableError(f"{path}: missing column {', '.join(missing)}")
+    if unknown or len(set(header)) != len(header):
+        raise DeviceTableError(f"{path}: unknown or repeated column in {lines[0]!r}")
+
+    rows, seen = [], set()
+    first = len(notes) + 2
+    for number, line in enumerate(lines[1:], first):
+        fields = [field.strip() for field in line.split(",")]
+        if len(fields) != len(header):
+            raise DeviceTableError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        row = {}
+        for name, field in zip(header, fields):
+            if name in TEXT_COLUMNS:
+                if not field:
+                    raise DeviceTableError(f"{path}:{number}: empty {name}")
+                row[name] = field
+                continue
+            try:
+                value = float(field)
+            except ValueError:
+                raise DeviceTableError(f"{path}:{number}: {name} = {field!r} is not a number") from None
+            if not math.isfinite(value):
+                raise DeviceTableError(f"{path}:{number}: {name} = {field!r} is not finite")
+            row[name] = value
+
+        key = tuple(row[name] for name in KEYS)
+        if key in seen:
+            raise DeviceTableError(f"{path}:{number}: second row for {key}")
+        seen.add(key)
+        rows.append(row)
+
+    if not rows:
+        raise DeviceTableError(f"{path}: no rows")
+    return Table(path, tuple(notes), tuple(rows))
+
+
+def lookup(table, corner, device, l_um, gm_id):
+    """Figures at one gm/Id, interpolated linearly between the two nearest gm/Id rows of one corner, device and length."""
+    rows = [
+        row for row in table.rows
+        if row["corner"] == corner and row["device"] == device and math.isclose(row["l_um"], l_um, rel_tol=0, abs_tol=1e-6)
+    ]
+    if not rows:
+        raise DeviceTableError(f"{table.path}: no rows for {corner} {device} l={l_um}")
+    rows.sort(key=lambda row: row["gm_id_per_v"])
+    lowest, highest = rows[0]["gm_id_per_v"], rows[-1]["gm_id_per_v"]
+    if not lowest <= gm_id <= highest:
+        raise DeviceTableError(f"{table.path}: gm/id {gm_id} outside {lowest:g} to {highest:g} for {corner} {device} l={l_um}")
+
+    upper = next(index for index, row in enumerate(rows) if row["gm_id_per_v"] >= gm_id)
+    high = rows[upper]
+    found = {"corner": corner, "device": device, "l_um": high["l_um"], "gm_id_per_v": float(gm_id)}
+    if high["gm_id_per_v"] == gm_id:
+        return found | {name: high[name] for name in FIGURES}
+
+    low = rows[upper - 1]
+    share = (gm_id - low["gm_id_per_v"]) / (high["gm_id_per_v"] - low["gm_id_per_v"])
+    for name in FIGURES:
+        found[name] = low[name] + share * (high[name] - low[name])
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND, description="ngspice device tables of the sg13_lv devices at fixed gm/Id")
+    parser.add_argument("--output", type=Path, default=TABLE)
+    parser.add_argument("--folder", type=Path, default=RUNS, help="run folder for the ngspice decks")
+    options = parser.parse_args(argv)
+
+    started = time.monotonic()
+    rows, missed = build(options.folder, progress=lambda line: print(line, file=sys.stderr))
+    options.output.parent.mkdir(parents=True, exist_ok=True)
+    options.output.write_text(csv_text(rows, missed))
+    load(options.output)
+    print(f"{options.output}: {len(rows)} rows, {len(missed)} conditions short of some gm/id, {time.monotonic() - started:.1f} s")
+
+
+if __name__ == "__main__":
+    main()
