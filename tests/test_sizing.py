@@ -1,0 +1,171 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from huiprimitives.design import device_tables, sipm_tia
+from huiprimitives.design.corners import BY_NAME
+from huiprimitives.design.loop import tia_loop
+from huiprimitives.design.sipm_tia import SizingError
+from huiprimitives.design.sizes import SIZES
+
+CASES = Path(__file__).parent / "cases" / "sizing"
+WEAK = CASES / "weak.csv"
+
+
+@pytest.fixture(scope="module")
+def weak():
+    return device_tables.load(WEAK)
+
+
+def reversed_table(tmp_path):
+    lines = WEAK.read_text().splitlines()
+    path = tmp_path / "reversed.csv"
+    path.write_text("\n".join(lines[:2] + lines[2:][::-1]) + "\n")
+    return device_tables.load(path)
+
+
+def test_rppd_and_cmim_by_hand():
+    tt, slow = BY_NAME["tt"], BY_NAME["slow"]
+    unit = 260 * 19.19 / 1.012 + 70
+    assert sipm_tia.rppd_ohms(SIZES["rf"], tt) == pytest.approx(unit, rel=1e-9)
+    hot = (286 * 19.19 / 1.012 + 70) * (1 + 170e-6 * 58 + 0.4e-6 * 58**2)
+    assert sipm_tia.rppd_ohms(SIZES["rf"], slow) == pytest.approx(hot, rel=1e-9)
+    assert sipm_tia.cmim_farads(SIZES["cc"], tt) == pytest.approx(2 * (1.5e-15 * 900 + 40e-18 * 120), rel=1e-9)
+    assert sipm_tia.cmim_farads(SIZES["cc"], slow) == pytest.approx(1.1 * 2 * (1.5e-15 * 900 + 40e-18 * 120), rel=1e-9)
+
+
+@pytest.mark.parametrize("density", [0.7, 3.0, 30.0])
+def test_density_lookup_in_both_orders(weak, tmp_path, density):
+    expected = 0.3 + math.log(density) / 25
+    for table in (weak, reversed_table(tmp_path)):
+        assert sipm_tia.at_density(table, "tt", "bias_diode", density)["vgs_v"] == pytest.approx(expected, abs=1e-6)
+
+
+def test_density_below_the_table_follows_weak_inversion(weak):
+    row = sipm_tia.at_density(weak, "tt", "bias_diode", 0.25)
+    assert row["vgs_v"] == pytest.approx(0.3 + math.log(0.5) / 25 - math.log(2) / 24, abs=1e-6)
+
+
+@pytest.mark.parametrize("density", [50.01, 0.0, -1.0])
+def test_density_outside_fails(weak, density):
+    with pytest.raises(SizingError):
+        sipm_tia.at_density(weak, "tt", "bias_diode", density)
+
+
+def test_missing_condition_fails(weak):
+    with pytest.raises(SizingError, match="no device table rows"):
+        sipm_tia.at_density(weak, "slow", "bias_diode", 1.0)
+
+
+@pytest.mark.parametrize("resistor", [1000.0, 2000.0, 4000.0])
+def test_bias_current_by_hand(weak, resistor):
+    # weak inversion: the 8 times wider device sits ln(8) / 25 V lower, so I = ln 8 / (25 R)
+    expected = math.log(8) / 25 / resistor
+    assert sipm_tia.bias_current(weak, "tt", resistor) == pytest.approx(expected, rel=1e-4)
+
+
+def test_bias_current_without_root_fails(weak):
+    with pytest.raises(SizingError, match="no root"):
+        sipm_tia.bias_current(weak, "tt", 10.0)
+
+
+def test_branch_currents_follow_the_unit_counts():
+    found = sipm_tia.currents(1e-6)
+    assert found["tail"] == pytest.approx(20e-6)
+    assert found["fold"] == pytest.approx(13e-6)
+    assert found["cascode"] == pytest.approx(3e-6)
+    assert found["gain"] == pytest.approx(10e-6)
+    assert found["pull_up"] == pytest.approx(18e-6)
+    assert found["supply"] == pytest.approx(61e-6)
+
+
+@pytest.mark.parametrize("fold_units, passes", [(20, False), (21, True), (19, False)])
+def test_cascodes_need_more_fold_than_half_the_tail(fold_units, passes):
+    sizes = {**SIZES, "fold_a": {**SIZES["fold_a"], "units": fold_units}}
+    if passes:
+        assert sipm_tia.currents(1e-6, sizes)["cascode"] == pytest.approx(0.5e-6)
+    else:
+        with pytest.raises(SizingError, match="cascodes are off"):
+            sipm_tia.currents(1e-6, sizes)
+
+
+@pytest.mark.parametrize("vsd, region", [(0.201, "saturation"), (0.199, "triode"), (0.1, "triode")])
+def test_pull_up_region(weak, vsd, region):
+    current, found, _, _ = sipm_tia.pull_up_state(weak, "tt", 100e-6, vsd)
+    assert found == region
+    share = min(vsd / 0.2, 1.0)
+    assert current == pytest.approx(100e-6 * share * (2 - share))
+
+
+ROWS = [
+    {"name": "transimpedance", "figure": "ac.zt_kohm", "min": 4.25, "max": 5.75},
+    {"name": "overshoot", "figure": "step.overshoot_pct", "max": 10},
+]
+
+
+def predictions(a, b):
+    return {"tt": a, "slow": b}
+
+
+@pytest.mark.parametrize("zt, missed", [(4.249, True), (4.251, False), (5.751, True), (5.749, False)])
+def test_margin_just_past_each_limit(zt, missed):
+    figures = {"zt_kohm": zt, "overshoot_small_pct": 1.0, "overshoot_full_pct": 1.0}
+    other = {"zt_kohm": 5.0, "overshoot_small_pct": 1.0, "overshoot_full_pct": 1.0}
+    found = sipm_tia.margins(predictions(figures, other), ROWS)
+    margins = [found["transimpedance.min"]["margin"], found["transimpedance.max"]["margin"]]
+    assert (min(margins) < 0) == missed
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_corner_in_both_orders(order):
+    low = {"zt_kohm": 4.4, "overshoot_small_pct": 9.0, "overshoot_full_pct": 3.0}
+    high = {"zt_kohm": 5.6, "overshoot_small_pct": 2.0, "overshoot_full_pct": 11.0}
+    pair = (low, high) if order == 0 else (high, low)
+    found = sipm_tia.margins(predictions(*pair), ROWS)
+    names = {id(low): "tt" if order == 0 else "slow", id(high): "slow" if order == 0 else "tt"}
+    assert found["transimpedance.min"]["corner"] == names[id(low)]
+    assert found["transimpedance.max"]["corner"] == names[id(high)]
+    assert found["overshoot.max"]["value"] == 11.0
+    assert found["overshoot.max"]["margin"] == pytest.approx(-1.0)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(SizingError):
+        sipm_tia.worst({}, "zt_kohm", min)
+
+
+@pytest.mark.parametrize("text", ["kind = 'analog'\n", "[[spec]]\nname = 'x'\nfigure = 'ac.zt_kohm'\n", "[[spec]\n"])
+def test_garbled_specification_fails(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SizingError):
+        sipm_tia.spec_rows(path)
+
+
+def test_specification_rows_are_read():
+    names = {row["name"] for row in sipm_tia.spec_rows()}
+    assert {"transimpedance", "bandwidth", "noise", "linear_range", "supply_current", "overshoot"} <= names
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    assert sipm_tia.main(["--table", str(tmp_path / "absent.csv"), "--output", str(tmp_path / "out.toml")]) == 1
+    assert not (tmp_path / "out.toml").exists()
+
+
+def test_folded_loop_reduces_to_the_plain_model():
+    values = dict(gm1=6e-3, r1=30e3, c1=0.1e-12, gm2=5e-3, r2=3e3, c2=0.3e-12, gmf=12e-3, af=0.9, c_out=1.1e-12,
+                  cc=2.7e-12, rz=2e3, rf=5e3, cf=50e-15, cdet=1e-12, cin=0.07e-12)
+    fast = dict(gm_cascode=1e3, c_fold=1e-21, gm_mirror=1e3, c_mirror=1e-21, bridge=0.0,
+                gm_line=1e3, c_line=0.0, gm_gain_load=0.0, c_gain_load=0.0, gm_pull_up=0.0, c_pull_up=0.0)
+    folded = sipm_tia.folded_loop(values, fast)
+    plain = tia_loop(**values)
+    assert folded.zt_1mhz == pytest.approx(plain.zt_1mhz, rel=1e-6)
+    assert folded.bandwidth == pytest.approx(plain.bandwidth, rel=1e-4)
+    assert folded.margin.degrees == pytest.approx(plain.margin.degrees, abs=0.01)
+
+
+def test_committed_sizing_is_the_generator_output(tmp_path):
+    output = tmp_path / "sipm_tia.toml"
+    assert sipm_tia.main(["--output", str(output)]) == 0
+    assert output.read_text() == (Path(__file__).parents[1] / "design" / "sipm_tia.toml").read_text()
