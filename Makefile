@@ -7,7 +7,7 @@ NETLIST := build/netlist
 GDS := build/gds
 CHECKS := build/checks
 
-.PHONY: all venv views update-views check-layout check-symmetry test signoff clean
+.PHONY: all venv views update-views check-layout check-symmetry design design-check test signoff clean
 
 all: signoff
 
@@ -34,6 +34,15 @@ check-symmetry: $(STAMP)
 	signoff extract signoff/sipm_tia.toml $$($(PYTHON) -m huiprimitives.measure.couplings --list)
 	$(PYTHON) -m huiprimitives.measure.couplings --extracted build/extracted --report $(CHECKS)/symmetry.txt
 	$(PYTHON) -m huiprimitives.measure.step_charge --extracted build/extracted --run build/runs/step_charge --report $(CHECKS)/step_charge.txt
+
+# sizing study: device tables, the sizing model and its transistor-level check; the outputs
+# in design/ are committed, and make test compares them with fresh runs
+design: $(STAMP)
+	$(PYTHON) -m huiprimitives.design.device_tables
+	$(PYTHON) -m huiprimitives.design.sipm_tia
+
+design-check: $(STAMP)
+	$(PYTHON) -m huiprimitives.design.check
 
 signoff: views check-layout check-symmetry
 	signoff run signoff/sipm_tia.toml

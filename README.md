@@ -11,7 +11,7 @@ make        # builds the virtual environment, every view from source, runs the o
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the pair and mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the pair and mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizing (`design/sipm_tia.toml`), `make design-check` runs the transistor-level check of the sized amplifier at every corner and crossing (about 20 minutes on 2 cores, not part of `make`), and `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -32,6 +32,8 @@ The packages named in the specification were all served from PyPI at the pinned 
 | Path | Contents |
 |---|---|
 | `huiprimitives/` | the primitives, the cell list (`cells.py`), the build (`python -m huiprimitives.build`) and the measurements on extracted cells (`measure/`) |
+| `huiprimitives/design/` | the sizing study of sipm_tia: corners, device tables, loop model, sizing model and the transistor-level check of the flat deck |
+| `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
