@@ -31,8 +31,20 @@ def test_rppd_and_cmim_by_hand():
     assert sipm_tia.rppd_ohms(SIZES["rf"], tt) == pytest.approx(unit, rel=1e-9)
     hot = (286 * 19.19 / 1.012 + 70) * (1 + 170e-6 * 58 + 0.4e-6 * 58**2)
     assert sipm_tia.rppd_ohms(SIZES["rf"], slow) == pytest.approx(hot, rel=1e-9)
-    assert sipm_tia.cmim_farads(SIZES["cc"], tt) == pytest.approx(2 * (1.5e-15 * 900 + 40e-18 * 120), rel=1e-9)
-    assert sipm_tia.cmim_farads(SIZES["cc"], slow) == pytest.approx(1.1 * 2 * (1.5e-15 * 900 + 40e-18 * 120), rel=1e-9)
+    unit = 1.5e-15 * 10.5 * 10.5 + 40e-18 * 42
+    assert sipm_tia.cmim_farads(SIZES["cc"], tt) == pytest.approx(16 * unit, rel=1e-9)
+    assert sipm_tia.cmim_farads(SIZES["cc"], slow) == pytest.approx(1.1 * 16 * unit, rel=1e-9)
+
+
+def test_array_areas_are_the_drawn_cells():
+    # the first cells tia_cf and tia_rf, whose areas the sign-off reports as 332.33 and 249.08 um2
+    assert sipm_tia.cap_array_area(dict(w=2.53, l=2.53, units=4)) == pytest.approx(332.33, abs=0.01)
+    assert sipm_tia.resistor_array_area(dict(w=1.0, l=20.745, units=2, series=2)) == pytest.approx(249.08, abs=0.01)
+
+
+@pytest.mark.parametrize("units, shape", [(16, (4, 4)), (4, (2, 2)), (6, (2, 3)), (7, (1, 7)), (1, (1, 1))])
+def test_grid(units, shape):
+    assert sipm_tia.grid(units) == shape
 
 
 @pytest.mark.parametrize("density", [0.7, 3.0, 30.0])

@@ -31,6 +31,7 @@ AC_STOP_HZ = 5e9
 AC_PER_DECADE = 200
 REFERENCE_HZ = 1e6
 NOISE_HZ = 10e6
+PSRR_HZ = 1e6
 
 # steps
 SMALL_STEP_A = 2e-6
@@ -59,7 +60,7 @@ WHOLE_KEYS = ("fingers", "units", "series")
 
 PREDICTIONS = (
     "loop_gain_dc", "zt_kohm", "bw_mhz", "pm_deg", "q", "overshoot_small_pct", "overshoot_full_pct",
-    "in_pa", "idd_ma", "range_v", "pullup_ua", "pullup_region", "vq_v",
+    "in_pa", "idd_ma", "range_v", "pullup_ua", "pullup_region", "vq_v", "psrr_db",
 )
 TEXT_PREDICTIONS = ("pullup_region",)
 
@@ -71,6 +72,7 @@ FIGURES = (
     ("zt_kohm", "kohm"),
     ("bw_mhz", "MHz"),
     ("in_pa", "pA/rtHz"),
+    ("psrr_db", "dB"),
     ("idd_ma", "mA"),
     ("vq_v", "V"),
     ("pullup_ua", "uA"),
@@ -85,7 +87,7 @@ FIGURES = (
 UNITS = dict(FIGURES) | {"worst_range_v": "V", "worst_seed": ""}
 
 # the timeouts only stop a hung ngspice, since a run takes a few seconds to a minute
-TIMEOUT_S = {"ac": 300, "loop": 300, "noise": 300, "step": 1200, "range": 600}
+TIMEOUT_S = {"ac": 300, "loop": 300, "noise": 300, "psrr": 300, "step": 1200, "range": 600}
 
 
 class CheckError(RuntimeError):
@@ -432,6 +434,18 @@ def noise_lines():
     ]
 
 
+def psrr_lines():
+    lines = amplifier("iin 0 in dc 0")
+    lines[1] = "vdd vdd 0 dc {vsupply} ac 1"
+    return lines + [
+        ".control",
+        f"ac lin 1 {PSRR_HZ:g} {PSRR_HZ:g}",
+        "let psrr_db = -db(v(out))",
+        "echo psrr_db = $&psrr_db",
+        ".endc",
+    ]
+
+
 def step_lines(amplitude):
     source = f"iin 0 in pwl(0 0 {STEP_AT_S:g} 0 {STEP_AT_S + RISE_S:g} {amplitude:.6g})"
     return amplifier(source) + [
@@ -499,6 +513,10 @@ def noise_figures(bench, folder, circuit, sizes):
     return run_deck(bench, folder, circuit, noise_lines(), ("in_pa",))
 
 
+def psrr_figures(bench, folder, circuit, sizes):
+    return run_deck(bench, folder, circuit, psrr_lines(), ("psrr_db",))
+
+
 def step_figures(bench, folder, circuit, sizes):
     run_deck(bench, folder, circuit, step_lines(bench.amplitude), data="step.txt")
     t, output = read_columns(folder / "step.txt", ("time", "v(out)"))
@@ -519,6 +537,7 @@ BENCHES = {
     "ac": ac_figures,
     "loop": loop_figures,
     "noise": noise_figures,
+    "psrr": psrr_figures,
     "step_small": step_figures,
     "step_full": step_figures,
     "range": range_figures,
@@ -546,6 +565,7 @@ BENCH_FIGURES = {
     "ac": ("zt_kohm", "bw_mhz", "idd_ma", "vq_v", "pullup_ua", "pullup_region"),
     "loop": ("loop_gain_dc", "fc_mhz", "pm_deg"),
     "noise": ("in_pa",),
+    "psrr": ("psrr_db",),
     "step_small": ("overshoot_small_pct",),
     "step_full": ("overshoot_full_pct",),
     "range": ("range_v", "range_secant_v", "range_incremental_v"),
@@ -585,7 +605,7 @@ def check_corners(sizes, corners, samples, runs, jobs, progress=print):
     if "slow" in results:
         benches += [Bench("range", MISMATCH, sample_label(seed), seed=seed) for seed in range(1, samples + 1)]
     for corner in corners:
-        benches += [Bench("loop", corner, corner.name), Bench("noise", corner, corner.name)]
+        benches += [Bench("loop", corner, corner.name), Bench("noise", corner, corner.name), Bench("psrr", corner, corner.name)]
     run_all(benches, circuit, sizes, runs, jobs, collect)
 
     if "slow" in results and samples:

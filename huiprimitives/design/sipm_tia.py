@@ -343,10 +343,12 @@ def predict(table, corner, sizes=SIZES):
     bottom = device(table, name, "follower", follower_current + FULL_STEP / resistor["rf"], sizes)
     range_v = vq - driver.vdsat - bottom.vgs
 
-    # supply rejection of candidate B at 1 MHz: OUT follows VREF, which follows VDD through
-    # the reference filter
+    # supply rejection at 1 MHz. In candidate B, OUT follows VREF, which follows VDD through the
+    # reference filter. Candidate A keeps its levels on ground, and the ripple that reaches its
+    # gain node is divided by the loop gain, taken as that of this loop
     omega = 2 * math.pi * PSRR_FREQUENCY
     psrr = 10 * math.log10(1 + (omega * resistor["rflt"] * decap) ** 2)
+    psrr_a = 20 * math.log10(abs(small.loop.response(PSRR_FREQUENCY)))
 
     return {
         "bias_ua": bias * 1e6,
@@ -365,27 +367,39 @@ def predict(table, corner, sizes=SIZES):
         "pullup_ua": follower_current * 1e6,
         "pullup_region": region,
         "psrr_db": psrr,
+        "psrr_a_db": psrr_a,
         "gm1_ms": pair.gm * 1e3,
         "gm2_ms": driver.gm * 1e3,
         "gmf_ms": follower.gm * 1e3,
     }
 
 
-def cap_array_area(size, dummies=1):
-    """Area in um2 of a cap_array of the unit, dummy rings and guard ring included."""
-    side = math.isqrt(size["units"])
-    rows, columns = (side, size["units"] // side) if side * (size["units"] // side) == size["units"] else (1, size["units"])
-    pitch_x, pitch_y = size["w"] + 1.95, size["l"] + 1.95
-    outline = lambda count, pitch, edge: (count + 2 * dummies) * pitch - 1.95 + 2 * (0.31 + 0.42)
-    return outline(columns, pitch_x, size["w"]) * outline(rows, pitch_y, size["l"])
+def grid(units):
+    """Rows and columns of the squarest grid that holds exactly this many units."""
+    rows = max(count for count in range(1, math.isqrt(units) + 1) if units % count == 0)
+    return rows, units // rows
 
 
-def resistor_array_area(size, dummies=1):
-    """Area in um2 of a resistor_array of the unit, dummy strips, heads, tracks and ring included."""
-    strips = size["units"] * size.get("series", 1) + 2 * dummies
-    width_um = strips * (size["w"] + 0.34) + 2 * (0.45 + 0.42)
-    height_um = size["l"] + 2 * 0.86 + 2 * 0.6 * 2 + 2 * (0.45 + 0.42)
-    return width_um * height_um
+def drawn_area(primitive):
+    """Area in um2 of the primitive's cell as the library draws it, guard ring included."""
+    from ..layout import new_layout
+
+    layout = new_layout()
+    box = primitive.draw(layout).cell.dbbox()
+    return box.width() * box.height()
+
+
+def cap_array_area(size):
+    from ..cap_array import CapArray
+
+    rows, columns = grid(size["units"])
+    return drawn_area(CapArray(name="area", w=size["w"], l=size["l"], rows=rows, columns=columns))
+
+
+def resistor_array_area(size):
+    from ..resistor_array import ResistorArray
+
+    return drawn_area(ResistorArray(name="area", w=size["w"], l=size["l"], series=size.get("series", 1), parallel=size["units"]))
 
 
 def areas(sizes=SIZES):

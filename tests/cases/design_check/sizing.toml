@@ -219,9 +219,9 @@ l = 7.51
 units = 1
 
 [sizes.cc]
-w = 30
-l = 30
-units = 2
+w = 10.5
+l = 10.5
+units = 16
 
 [sizes.rf]
 w = 1
@@ -248,3 +248,4 @@ range_v = 0.55
 pullup_ua = 500
 pullup_region = "triode"
 vq_v = 1.06
+psrr_db = 2.5
