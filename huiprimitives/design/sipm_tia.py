@@ -352,6 +352,10 @@ def predict(table, corner, sizes=SIZES):
 
     return {
         "bias_ua": bias * 1e6,
+        "tail_ua": branch["tail"] * 1e6,
+        "fold_ua": branch["fold"] * 1e6,
+        "cascode_ua": branch["cascode"] * 1e6,
+        "gain_stage_ua": branch["gain"] * 1e6,
         "loop_gain_dc": abs(small.loop.dc),
         "zt_kohm": small.zt_1mhz / 1e3,
         "bw_mhz": small.bandwidth / 1e6,
