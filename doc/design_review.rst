@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before the sizing study. The first round (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture. The project's own reading of the plan and the specification added P1 and P2. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
+Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture. The project's own reading of the plan and the specification added P1 and P2. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
 
 The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``.
 

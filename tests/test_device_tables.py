@@ -22,14 +22,6 @@ def variant(tmp_path, lines):
     return path
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    home = tmp_path / "home"
-    home.mkdir()
-    monkeypatch.setenv("HOME", str(home))
-    return tmp_path / "run"
-
-
 # loading
 
 def test_small_table_loads():

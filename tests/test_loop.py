@@ -92,14 +92,6 @@ def test_three_pole_loop_past_minus_180_degrees():
 
 # ngspice against the model
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    home = tmp_path / "home"
-    home.mkdir()
-    monkeypatch.setenv("HOME", str(home))
-    return tmp_path / "run"
-
-
 def miller_loop(rz, gm1, r1, c1, gm2, r2, c2, cc):
     network = Network(("x1", "out", "m"))
     network.transconductance("x1", "out", gm1)

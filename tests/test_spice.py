@@ -32,14 +32,6 @@ def deck(extra="", control=""):
     return DECK.format(extra=extra, control=control)
 
 
-@pytest.fixture
-def folder(tmp_path, monkeypatch):
-    home = tmp_path / "home"
-    home.mkdir()
-    monkeypatch.setenv("HOME", str(home))
-    return tmp_path / "run"
-
-
 def test_prepared_folder_loads_kit_models(folder):
     spice.prepare(folder)
     text = (folder / ".spiceinit").read_text()

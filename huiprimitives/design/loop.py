@@ -576,7 +576,11 @@ def tia_loop(gm1, r1, c1, gm2, r2, c2, gmf, af, c_out, cc, rz, rf, cf, cdet, cin
     """
     values = dict(gm1=gm1, r1=r1, c1=c1, gm2=gm2, r2=r2, c2=c2, gmf=gmf, af=af, c_out=c_out,
                   cc=cc, rz=rz, rf=rf, cf=cf, cdet=cdet, cin=cin)
-    network = tia_network(**values)
+    return tia_result(tia_network(**values), values)
+
+
+def tia_result(network, values):
+    """Loop gain, broken where out drives the feedback network, and transimpedance of an amplifier network."""
     loop = network.return_ratio("in", "out")
     transimpedance = network.transfer("in", "out")
     return TiaLoop(

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import device_tables
 from .corners import CORNERS
-from .loop import LoopError, Network, TiaLoop, bandwidth, margin, tia_estimates
+from .loop import LoopError, Network, tia_result
 from .sizes import SIZES
 from .toml_out import dumps
 
@@ -251,17 +251,7 @@ def folded_loop(values, fold):
     network.capacitor("out", "m", values["cc"])
     network.resistor("m", "x1", values["rz"])
 
-    loop = network.return_ratio("in", "out")
-    transimpedance = network.transfer("in", "out")
-    return TiaLoop(
-        loop=loop,
-        transimpedance=transimpedance,
-        margin=margin(loop),
-        zt_dc=float(transimpedance.dc),
-        zt_1mhz=float(abs(transimpedance.response(1e6))),
-        bandwidth=bandwidth(transimpedance, reference=1e6),
-        estimates=tia_estimates(**values),
-    )
+    return tia_result(network, values)
 
 
 def predict(table, corner, sizes=SIZES):
