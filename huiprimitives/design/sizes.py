@@ -35,8 +35,8 @@ SIZES = {
     "decap_r": dict(w=10.0, l=10.0, fingers=1, units=6),
     # folded first stage
     "tail": units(NMOS_UNIT, 20),
-    "pair_a": dict(w=5.0, l=0.13, fingers=2, units=11),
-    "pair_b": dict(w=5.0, l=0.13, fingers=2, units=11),
+    "pair_a": dict(w=5.0, l=0.13, fingers=2, units=12),
+    "pair_b": dict(w=5.0, l=0.13, fingers=2, units=12),
     "fold_a": units(PMOS_UNIT, 26),
     "fold_b": units(PMOS_UNIT, 26),
     "casc_a": dict(w=5.0, l=0.3, fingers=2, units=8),

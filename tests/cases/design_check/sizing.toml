@@ -130,13 +130,13 @@ units = 20
 w = 5
 l = 0.13
 fingers = 2
-units = 11
+units = 12
 
 [sizes.pair_b]
 w = 5
 l = 0.13
 fingers = 2
-units = 11
+units = 12
 
 [sizes.fold_a]
 w = 4
