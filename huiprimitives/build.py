@@ -1,6 +1,9 @@
 import argparse
 import sys
 
+from pathlib import Path
+
+from .blocks import sipm_tia
 from .cells import by_name
 
 
@@ -14,6 +17,13 @@ def main(argv=None):
     for cell in by_name(args.cells):
         netlist, gds = cell.write(args.netlist, args.gds)
         print(f"{cell.name}: {netlist} {gds}")
+
+    # the amplifier's cells have a schematic only until they are laid out
+    if not args.cells:
+        for name, text in sipm_tia.netlists().items():
+            path = Path(args.netlist) / f"{name}.spice"
+            path.write_text(text)
+            print(f"{name}: {path}")
     return 0
 
 
