@@ -67,7 +67,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - S2
      - A three-pole loop model cannot describe the compensation network.
      - Blocks the bandwidth row if Cf is sized from it.
-     - The model is nodal and holds the nulling zero, the input pole, the gain-node pole, the follower pole, the Cf zero, the fold and mirror poles and the driver's gate-drain bridge. Its loop gain is still 1.1 to 1.9 times the flat deck's at 10 kHz and its crossover 1.2 to 1.7 times higher, so Rz, Cc and Cf were settled on the transistor-level runs.
+     - The model is nodal and holds the nulling zero, the input pole, the gain-node pole, the follower pole, the Cf zero, the fold and mirror poles and the driver's gate-drain bridge. Its loop gain is still 1.1 to 1.9 times the flat deck's at 10 kHz and its crossover 1.2 to 1.8 times higher, so Rz, Cc and Cf were settled on the transistor-level runs.
      - ``tests/test_loop.py`` (hand-worked two-pole loops and ngspice runs of ideal-element loops with a nulling zero) and the model-against-simulation table of ``doc/sipm_tia_design.rst``.
    * - S3
      - The supply current does not close with a real bias cell.
