@@ -45,3 +45,24 @@ def test_inner_net_may_not_shadow_a_port():
     parts = [(sipm_tia.row("driver", sipm_tia.NMOS, "driver"), "driver", dict(g="x1", out1="fb", s="vss", b="vss"))]
     with pytest.raises(ValueError, match="fb"):
         sipm_tia.instantiate(module, parts, signals)
+
+
+@pytest.mark.parametrize("rn", [100.0, 2000.0])
+def test_noise_bench_against_hand(folder, rn):
+    # the noise bench on an ideal amplifier with a known input voltage noise, the thermal noise
+    # of rn at its other input: in^2 = 4kT/Rf + 4kT rn |1/Rf + j w Cdet|^2 at 10 MHz
+    rf, cdet, kt = 5e3, 1e-12, 1.380649e-23 * 300.15
+    amplifier = "\n".join([
+        ".subckt ideal_tia in out vdd vss",
+        "eamp out 0 plus in 1e6",
+        f"rn plus 0 {rn:g}",
+        f"rf out in {rf:g}",
+        ".ends ideal_tia",
+    ])
+    bench = (ROOT / "benches" / "sipm_tia" / "noise.sp").read_text().split("\n", 1)[1]
+    bench = bench.replace("xdut in out vdd 0 sipm_tia", "xdut in out vdd 0 ideal_tia")
+    text = "\n".join(["* noise bench on an ideal amplifier", ".temp 27", ".param vdd=1.2 cdet=1p cload=1p", amplifier, bench])
+    found = spice.simulate(folder, text, ["in_pa"], timeout=60)["in_pa"]
+    omega = 2 * 3.141592653589793 * 10e6
+    hand = (4 * kt / rf + 4 * kt * rn * ((1 / rf) ** 2 + (omega * cdet) ** 2)) ** 0.5
+    assert found == pytest.approx(hand * 1e12, rel=0.01)

@@ -1,6 +1,6 @@
 # huiprimitives
 
-Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), which is not built yet.
+Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), which exists as a schematic of primitive cells (`doc/sipm_tia.rst`) and is not laid out yet.
 
 ## Set-up
 
@@ -31,7 +31,10 @@ The packages named in the specification were all served from PyPI at the pinned 
 
 | Path | Contents |
 |---|---|
-| `huiprimitives/` | the primitives, the cell list (`cells.py`), the build (`python -m huiprimitives.build`) and the measurements on extracted cells (`measure/`) |
+| `huiprimitives/` | the primitives, the cell list (`cells.py`), and the build (`python -m huiprimitives.build`) |
+| `huiprimitives/blocks/` | blocks assembled from primitive cells: the schematic of sipm_tia (`sipm_tia.py`) |
+| `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot and the loop gain of the benches |
+| `benches/sipm_tia/` | the ngspice testbenches of the specification's rows, run by the sign-off |
 | `huiprimitives/design/` | the sizing study of sipm_tia: corners, device tables, loop model, sizing model and the transistor-level check of the flat deck |
 | `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
