@@ -18,22 +18,22 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - Overshoot above 10 % at high loop gain without Cf, made worse at the fast corner and by the follower pole.
      - Blocks the overshoot row.
      - Cf is part of the design (50 fF), sized together with Rz and Cc against the small and the full-range step at every corner and crossing.
-     - The step runs of the transistor-level check at every corner and crossing. The step bench of the sign-off does not exist yet.
+     - The step bench (worst edge over steps and returns of 2 to 90 uA) at tt, slow and fast in the sign-off, and the step runs of the transistor-level check at every corner and crossing.
    * - R2
      - Output range at the slow corner near 0.32 V with the plain first stage.
      - Blocks the linear range row.
      - The first stage is folded, and the range ends where the gain-stage driver leaves saturation. The driver was widened until the range at slow passed 0.4 V with margin.
-     - The DC sweep of input current (secant and incremental 1 % points) at every corner and crossing and over 20 mismatch samples at slow. The pulse bench does not exist yet.
+     - The DC sweep of input current (secant and incremental 1 % points) at every corner and crossing and over 20 mismatch samples at slow, and the pulse bench (one upward staircase of 2 uA steps) in the sign-off over 20 samples at tt.
    * - R3
      - The loop-gain probe cannot be placed inside a four-pin extracted cell.
      - Blocks the loop bench.
      - The flat deck keeps the core (``sipm_tia_flat_core``) and the feedback network (``sipm_tia_flat_feedback``) as separate subcircuits, and the loop is broken at the core's output, as the loop bench will break it at FB.
-     - The loop run of the transistor-level check. The loop bench of the sign-off does not exist yet.
+     - The loop bench (Tian's probe at FB) in the sign-off at tt, slow and fast, ``tests/test_measure_benches.py`` against an ideal loop of known margin, and the loop run of the transistor-level check.
    * - R4
      - Halving a 0.5 um Rf unit gives an illegal device.
      - Blocks the faults check.
      - Rf units are 1.0 um wide and 19.19 um long (19.2 um2), and ``resistor_array`` refuses a drawn width that differs from the requested one.
-     - ``tests/test_resistor_array.py``. The halved-Rf fault is not planted yet.
+     - ``tests/test_resistor_array.py`` and the ``halve_rf_width`` fault, which the sign-off runs against the transimpedance row.
    * - R5
      - A guard-ring check that reads its expectation from the generator passes a deleted ring.
      - Blocks the faults check.
@@ -43,7 +43,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - The transimpedance stack and Rf did not agree, and small Rf units shift the Monte Carlo mean.
      - Degrades margin.
      - Rf is centred between the corner extremes (5.0 kOhm at tt, 4.47 to 5.55 kOhm over corners and crossings in the transistor-level run), and its units are 19.2 um2.
-     - The ac runs of the transistor-level check at every corner and crossing. Mismatch on the transimpedance is not run yet.
+     - The ac runs of the transistor-level check at every corner and crossing. The sign-off runs the transimpedance over 20 mismatch samples at tt.
    * - R7
      - The CI time budget did not count its runs.
      - Blocks CI if a pulse run passes about 2 minutes.
@@ -57,8 +57,8 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - R9
      - The detector's DC current uses output range.
      - Degrades margin.
-     - Not built yet. The datasheet is to state the allowed DC current and the range derating.
-     - Nothing yet. The pulse bench with 5 and 10 uA of DC input does not exist.
+     - The datasheet (``doc/sipm_tia.rst``) states the allowed DC current and the range derating.
+     - The ``pulse_dc5`` and ``pulse_dc10`` benches, stretch rows of the project's own in the sign-off.
    * - S1
      - The follower's pull-up has about 70 mV across it and runs in triode.
      - Blocks the linear range row at slow if not budgeted.
@@ -83,9 +83,9 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - A bisection of the pulse amplitude can report a range past the true end when the gain error exceeds 1 %, returns and grows again.
      - Blocks the linear range row.
      - The range is read from a fine upward sweep as the first point past 1 % of either sign.
-     - ``tests/test_design_check.py`` (``test_expansion_before_compression_is_the_first_departure``). The pulse bench does not exist yet.
+     - ``tests/test_design_check.py`` (``test_expansion_before_compression_is_the_first_departure``) and ``tests/test_measure_benches.py`` for the pulse bench's staircase.
    * - P2
      - Neither candidate had a supply-rejection budget.
      - Degrades the supply rejection stretch row.
      - Budgeted for both candidates in ``doc/sipm_tia_design.rst``. In candidate B the output follows VREF, which follows VDD, so the rejection at 1 MHz is only what the VREF filter gives (1.9 to 2.6 dB in the model, 4.7 to 6.2 dB at transistor level). Candidate A would reach about 41 to 52 dB by the model, allowing for its excess loop gain, but B was kept for its range and bandwidth, and the stretch row is left unmet.
-     - The supply-rejection run of the transistor-level check (``psrr_db``) and the model's ``psrr_db`` and ``psrr_a_db``. The psrr bench does not exist yet.
+     - The supply-rejection run of the transistor-level check (``psrr_db``) and the model's ``psrr_db`` and ``psrr_a_db``. The psrr bench in the sign-off (a stretch row, missed).
