@@ -47,8 +47,8 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - R7
      - The CI time budget did not count its runs.
      - Blocks CI if a pulse run passes about 2 minutes.
-     - Not settled yet. The flat deck holds about 250 device instances, and a 60 ns step takes about 35 s on one core, so the pulse bench must be one transient on the extracted netlist and timed before it is fixed.
-     - Nothing yet. The benches do not exist.
+     - The pulse bench is one transient staircase, about 20 s a run on the schematic at tt and slow, and every bench sets ``minutes``. In ``signoff run`` the spec group took 128 s with its 20 samples and the faults group 506 s. The extracted netlist will be slower and is not timed yet.
+     - The per-group times that ``.ci/run`` prints.
    * - R8
      - Project ngspice runs do not load the kit's OSDI models on a fresh machine.
      - Blocks CI.

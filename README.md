@@ -41,4 +41,4 @@ The packages named in the specification were all served from PyPI at the pinned 
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, their hand-written inputs (`tests/cases/`), and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
-| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the sizing study of sipm_tia (`sipm_tia_design.rst`) and the design review table |
+| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the datasheet of sipm_tia (`sipm_tia.rst`), its sizing study (`sipm_tia_design.rst`) and the design review table |
