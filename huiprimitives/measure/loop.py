@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .pulse import MeasureError, data_path, read_columns, wrdata
+from .pulse import MeasureError, post, read_columns, wrdata
 
 COMMAND = "python -m huiprimitives.measure.loop"
 DATA = "loop.txt"
@@ -125,13 +125,7 @@ def main(argv=None):
     if args.action == "deck":
         sys.stdout.write(deck())
         return 0
-    try:
-        lines = report(measure(data_path(DATA)))
-    except MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post("loop", DATA, measure, report)
 
 
 if __name__ == "__main__":

@@ -235,19 +235,34 @@ def deck(dc_ua=0.0):
         lines += ["cdet in 0 1p", "cload out 0 1p", f"idc 0 in dc {dc_ua:g}u"]
     else:
         lines += ["cdet in 0 {cdet}", "cload out 0 {cload}"]
-    lines += [
-        "* v(stair) is the pulse current in uA, which gin drives into in",
+    return "\n".join(lines + staircase_lines(points, stop, MAX_STEP_S, DATA, COLUMNS[1:])) + "\n"
+
+
+def staircase_lines(points, stop, max_step, data, columns):
+    """The current source, the transient and the data file of a deck driven by a piecewise-linear current in uA."""
+    return [
+        "* v(stair) is the input current in uA, which gin drives into in",
         "vstair stair 0 pwl(",
         *pwl(points),
         "gin 0 in stair 0 1u",
         ".option reltol=1e-4",
         ".control",
-        f"tran 0.1n {stop * 1e9:.6g}n 0 {MAX_STEP_S * 1e9:g}n",
-        *wrdata(DATA, COLUMNS[1:]),
+        f"tran 0.1n {stop * 1e9:.6g}n 0 {max_step * 1e9:g}n",
+        *wrdata(data, columns),
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n"
+
+
+def post(label, data, measure, report):
+    """Read the run's data file, print the figures and return 0, or say why not and return 1."""
+    try:
+        lines = report(measure(data_path(data)))
+    except MeasureError as error:
+        print(f"{label}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
 
 
 def main(argv=None):
@@ -260,13 +275,7 @@ def main(argv=None):
     if args.action == "deck":
         sys.stdout.write(deck(args.dc))
         return 0
-    try:
-        lines = report(measure(data_path(DATA)))
-    except MeasureError as error:
-        print(f"pulse: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post("pulse", DATA, measure, report)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .pulse import MeasureError, data_path, plateaus, pwl, read_columns, wrdata
+from .pulse import MeasureError, plateaus, post, read_columns, staircase_lines
 
 COMMAND = "python -m huiprimitives.measure.step"
 DATA = "step.txt"
@@ -113,18 +113,8 @@ def deck():
         "vdd vdd 0 {vdd}",
         "cdet in 0 {cdet}",
         "cload out 0 {cload}",
-        "* v(stair) is the step current in uA, which gin drives into in",
-        "vstair stair 0 pwl(",
-        *pwl(points),
-        "gin 0 in stair 0 1u",
-        ".option reltol=1e-4",
-        ".control",
-        f"tran 0.1n {stop * 1e9:.6g}n 0 {MAX_STEP_S * 1e9:g}n",
-        *wrdata(DATA, COLUMNS[1:]),
-        ".endc",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + staircase_lines(points, stop, MAX_STEP_S, DATA, COLUMNS[1:])) + "\n"
 
 
 def main(argv=None):
@@ -136,13 +126,7 @@ def main(argv=None):
     if args.action == "deck":
         sys.stdout.write(deck())
         return 0
-    try:
-        lines = report(measure(data_path(DATA)))
-    except MeasureError as error:
-        print(f"step: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return post("step", DATA, measure, report)
 
 
 if __name__ == "__main__":
