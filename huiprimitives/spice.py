@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from .kit import KIT, pdk_root, spiceinit_text
 
 ERROR = re.compile(r"\berror\b", re.IGNORECASE)
@@ -80,6 +82,39 @@ def run(folder, deck, figures, *, timeout):
             raise SpiceError(f"ngspice on {deck} printed {figure} = {text!r}, not a number")
         values[figure] = value
     return values
+
+
+def wrdata_lines(name, vectors):
+    """Control lines that write vectors to a file, one scale column and a header of vector names."""
+    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=10", f"wrdata {name} {' '.join(vectors)}"]
+
+
+def read_wrdata(path, names, error=SpiceError):
+    """Columns of a file written by wrdata_lines, checked against names (the scale first); any fault raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file, so ngspice wrote no data")
+    lines = path.read_text(errors="replace").splitlines()
+    if not any(line.strip() for line in lines):
+        raise error(f"{path}: empty")
+    if [name.lower() for name in lines[0].split()] != [name.lower() for name in names]:
+        raise error(f"{path}: columns {lines[0].split()}, expected {list(names)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise error(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: unread line {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: value not finite")
+        rows.append(values)
+    if len(rows) < 2:
+        raise error(f"{path}: {len(rows)} data lines")
+    return np.array(rows).T
 
 
 def simulate(folder, text, figures, *, timeout, deck="deck.cir"):

@@ -92,3 +92,29 @@ def test_missing_ngspice_raises(folder, monkeypatch):
     monkeypatch.setenv("PATH", str(folder))
     with pytest.raises(SpiceError, match="not found"):
         spice.simulate(folder, deck(), ["id"], timeout=60)
+
+
+class ReadError(RuntimeError):
+    pass
+
+
+@pytest.mark.parametrize("text, message", [
+    ("time v(out)\n0 1\n1 2\n", None),
+    ("time v(out)\n0 1\n\n1 2\n", "0 fields"),
+    ("time v(in)\n0 1\n1 2\n", "columns"),
+    ("time v(out)\n0 1\n", "1 data lines"),
+    ("time v(out)\n0 1\n1 x\n", "unread line"),
+])
+def test_read_wrdata(tmp_path, text, message):
+    path = tmp_path / "data.txt"
+    path.write_text(text)
+    if message is None:
+        assert spice.read_wrdata(path, ("time", "v(out)"), ReadError).tolist() == [[0.0, 1.0], [1.0, 2.0]]
+    else:
+        with pytest.raises(ReadError, match=message):
+            spice.read_wrdata(path, ("time", "v(out)"), ReadError)
+
+
+def test_read_wrdata_without_a_file_fails(tmp_path):
+    with pytest.raises(SpiceError, match="wrote no data"):
+        spice.read_wrdata(tmp_path / "absent.txt", ("time", "v(out)"))

@@ -187,31 +187,7 @@ def corner_predictions(path, predictions, corner):
 # wrdata files
 
 def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against names."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: ngspice wrote no data")
-    lines = path.read_text().splitlines()
-    if not any(line.strip() for line in lines):
-        raise CheckError(f"{path}: empty")
-    if [name.lower() for name in lines[0].split()] != [name.lower() for name in names]:
-        raise CheckError(f"{path}: columns {lines[0].split()}, expected {list(names)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise CheckError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise CheckError(f"{path}:{number}: unread line {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise CheckError(f"{path}:{number}: value not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise CheckError(f"{path}: {len(rows)} data lines")
-    return np.array(rows).T
+    return spice.read_wrdata(path, names, CheckError)
 
 
 def ac_columns(path, name):
@@ -373,7 +349,7 @@ def amplifier(source):
 
 
 def wrdata(name, *vectors):
-    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=10", f"wrdata {name} {' '.join(vectors)}"]
+    return spice.wrdata_lines(name, vectors)
 
 
 def deck(corner, title, circuit, lines, seed=None):

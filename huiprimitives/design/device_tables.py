@@ -96,10 +96,7 @@ def deck(corner):
         ".control",
         "save " + " ".join(names),
         f"dc vsweep 0 {corner.vdd:.6g} {STEP_V:g}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=10",
-        "wrdata sweep.txt " + " ".join(names),
+        *spice.wrdata_lines("sweep.txt", names),
         ".endc",
         ".end",
     ]
@@ -107,38 +104,14 @@ def deck(corner):
 
 
 def read_sweep(path, names, corner):
-    """Columns of a wrdata file, checked against the vectors asked for and the sweep's point count."""
-    path = Path(path)
-    if not path.is_file():
-        raise DeviceTableError(f"{path}: ngspice wrote no sweep")
-    lines = path.read_text().splitlines()
-    if not lines:
-        raise DeviceTableError(f"{path}: empty sweep")
-
-    header = lines[0].split()
-    expected = ["v-sweep"] + [name.lower() for name in names]
-    if [name.lower() for name in header] != expected:
-        raise DeviceTableError(f"{path}: unexpected columns {header[:4]}...")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(header):
-            raise DeviceTableError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise DeviceTableError(f"{path}:{number}: unread line {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise DeviceTableError(f"{path}:{number}: value not finite")
-        rows.append(values)
-
-    data = np.array(rows)
+    """Columns of the sweep's wrdata file by lower-case vector name, checked against the sweep's point count."""
+    header = ["v-sweep"] + [name.lower() for name in names]
+    columns = spice.read_wrdata(path, header, DeviceTableError)
     count = round(corner.vdd / STEP_V) + 1
     sweep = np.arange(count) * STEP_V
-    if len(data) != count or np.max(np.abs(data[:, 0] - sweep)) > STEP_V * 1e-3:
-        raise DeviceTableError(f"{path}: {len(data)} sweep points, expected {count} from 0 to {corner.vdd} V")
-    return {name: data[:, column] for column, name in enumerate(header)}
+    if columns.shape[1] != count or np.max(np.abs(columns[0] - sweep)) > STEP_V * 1e-3:
+        raise DeviceTableError(f"{path}: {columns.shape[1]} sweep points, expected {count} from 0 to {corner.vdd} V")
+    return dict(zip(header, columns))
 
 
 def simulate_corner(corner, folder, timeout=600):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import spice
+
 COMMAND = "python -m huiprimitives.measure.pulse"
 DATA = "pulse.txt"
 COLUMNS = ("time", "v(stair)", "v(out)")
@@ -48,41 +50,15 @@ def data_path(name):
 
 
 def read_columns(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, checked against names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file, so ngspice wrote no data")
-    lines = path.read_text(errors="replace").splitlines()
-    if not lines or not lines[0].strip():
-        raise MeasureError(f"{path}: empty")
-    found = [name.lower() for name in lines[0].split()]
-    if found != [name.lower() for name in names]:
-        raise MeasureError(f"{path}: columns {lines[0].split()}, expected {list(names)}")
-
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: unread line {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MeasureError(f"{path}:{number}: value not finite")
-        rows.append(values)
-    if len(rows) < 2:
-        raise MeasureError(f"{path}: {len(rows)} data lines")
-    columns = np.array(rows).T
+    """Columns of the bench's wrdata file, whose scale must rise."""
+    columns = spice.read_wrdata(path, names, MeasureError)
     if np.any(np.diff(columns[0]) <= 0):
         raise MeasureError(f"{path}: the scale does not rise")
     return columns
 
 
 def wrdata(name, vectors):
-    return ["set wr_singlescale", "set wr_vecnames", "set numdgt=10", f"wrdata {name} {' '.join(vectors)}"]
+    return spice.wrdata_lines(name, vectors)
 
 
 def pwl(points, width=6):
