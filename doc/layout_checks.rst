@@ -1,7 +1,7 @@
 Layout checks
 =============
 
-Three checks of the project's own run on every built cell after the views are made. They cover what the kit's DRC deck does not judge, the guard rings and dummies that every primitive must carry, and two of the kit's rules measured a second time by the project's own code: latch-up rule LU.b and the wide-metal spacing rules. ``make check-layout`` runs all three on each cell listed in ``huiprimitives/cells.py``, prints one line for each finding and one verdict line for each check, writes the same lines to ``build/checks/CELL.txt`` and fails when any cell fails. ``make`` runs it between ``make views`` and the sign-off.
+Three checks of the project's own run on every built cell after the views are made. They cover what the kit's DRC deck does not judge, the guard rings and dummies that every primitive must carry, and two of the kit's rules measured a second time by the project's own code: latch-up rule LU.b and the wide-metal spacing rules. ``make check-layout`` runs all three on each cell listed in ``huiprimitives/cells.py`` and on the four cells of the amplifier, prints one line for each finding and one verdict line for each check, writes the same lines to ``build/checks/CELL.txt`` and fails when any cell fails. ``make`` runs it between ``make views`` and the sign-off.
 
 Every finding names the cell, the rule and the place, as the centre of the marker in the cell's own um. This line is one of the 25 that the input pair gave with the planted fault ``tests/faults/drop_guard_ring.patch`` applied, in a run of ``python -m rules.check_layout tia_input_pair`` on a patched copy::
 
@@ -51,6 +51,22 @@ The Python check then reads the cell's generator metadata (the KLayout meta info
      - Every dummy in the metadata is a device unit drawn at exactly that box.
    * - DM.c
      - Every terminal of a dummy is on one net. For a MOS dummy (gate, and every source and drain stripe) that net must carry a label, or the dummy floats. For an rppd dummy (both heads) and a MIM dummy (both plates) it must be the ring net.
+
+Composed cells
+--------------
+
+A cell that places primitive cells, such as ``sipm_tia_core`` or the top cell ``sipm_tia``, carries metadata with the names of its parts instead of a ring net. Every listed part must be a cell under it in the same GDS, and each is checked on its own with its own metadata, as above, with its findings named after the part. A part that is itself composed is checked the same way one level down, and a part reached twice is checked once. LU.b and the wide-metal spacing run on the whole composed cell, where the routing is drawn.
+
+.. list-table:: Rule of composed cells
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Rule
+     - Requirement
+   * - PT.a
+     - Every device unit of the flattened cell lies inside the box of a placed instance of a listed part. A device drawn in the composed cell itself, or inside an instance of a cell that is not listed, fails.
+
+Metadata with both a ring net and parts, with neither, with a parts entry that is not a list of names, or naming a part that is not in the GDS, fails with rule META. The placement rule looks at instance boxes only, so a loose device drawn inside the box of a listed part is not caught, and the guard ring deck does not run on the composed cell itself.
 
 LU.b
 ----

@@ -2,10 +2,14 @@ import argparse
 import sys
 from pathlib import Path
 
+from huiprimitives.base import read_metadata
 from huiprimitives.cells import FIRST_CELLS
 
-from . import guard_rings, lu_b, wide_space
+from . import composed, lu_b, wide_space
 from .common import CheckError, read_gds, worst
+
+# the amplifier and the cells it is built of, besides the first primitives
+AMPLIFIER_CELLS = ("sipm_tia", "sipm_tia_core", "sipm_tia_rf", "sipm_tia_cf")
 
 CHECKS = (
     ("guard rings and dummies", "guard_rings"),
@@ -20,11 +24,14 @@ def check_cell(name, gds_dir, report_dir):
     layout, cell = read_gds(gds, name)
     distances = lu_b.distances(layout, cell)
     results = {
-        "guard_rings": guard_rings.check(gds, layout, cell, Path(report_dir) / f"{name}.lyrdb"),
+        "guard_rings": composed.check(gds, layout, cell, report_dir),
         "lu_b": lu_b.findings(name, distances),
         "wide_space": wide_space.check(layout, cell),
     }
     details = {"lu_b": farthest(distances)}
+    parts = composed.listed_parts(read_metadata(cell))
+    if parts:
+        details["guard_rings"] = f" (parts {', '.join(parts)})"
     lines = []
     for title, key in CHECKS:
         findings = results[key]
@@ -43,14 +50,18 @@ def farthest(distances):
     return f" (farthest N+ {distance:.3f} um from a substrate tie at ({x:.3f}, {y:.3f}) um)"
 
 
+def default_cells():
+    return [cell.name for cell in FIRST_CELLS] + list(AMPLIFIER_CELLS)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rules.check_layout", description="own layout checks of the built cells")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--reports", default="build/checks", help="folder for the reports")
-    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell in huiprimitives/cells.py)")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell in huiprimitives/cells.py and the amplifier's cells)")
     args = parser.parse_args(argv)
 
-    names = args.cells or [cell.name for cell in FIRST_CELLS]
+    names = args.cells or default_cells()
     reports = Path(args.reports)
     reports.mkdir(parents=True, exist_ok=True)
     failed = []

@@ -145,15 +145,7 @@ class Nets:
         return [self.net(layer, self.point(polygon)) for polygon in region.each()]
 
     def units(self):
-        """(kind, box in dbu) of every device unit found from the layers."""
-        found = []
-        gates = self.activ & self.gatpoly
-        for polygon in self.activ.each():
-            if polygon.holes() == 0 and not (db.Region(polygon) & gates).is_empty():
-                found.append(("mos", polygon.bbox()))
-        found += [("rppd", polygon.bbox()) for polygon in self.polyres.each()]
-        found += [("mim", polygon.bbox()) for polygon in self.mim.each()]
-        return found
+        return device_units(self.activ, self.gatpoly, self.polyres, self.mim)
 
     def terminals(self, kind, box):
         """Nets of every terminal of the unit in box: gates and diffusions, resistor heads, or both plates."""
@@ -165,6 +157,18 @@ class Nets:
             return self.nets("GatPoly", heads)
         plates = self.mim & inside
         return self.nets("MIM", plates) + self.nets("Metal5", plates)
+
+
+def device_units(activ, gatpoly, polyres, mim):
+    """(kind, box in dbu) of every device unit found from the merged layers."""
+    found = []
+    gates = activ & gatpoly
+    for polygon in activ.each():
+        if polygon.holes() == 0 and not (db.Region(polygon) & gates).is_empty():
+            found.append(("mos", polygon.bbox()))
+    found += [("rppd", polygon.bbox()) for polygon in polyres.each()]
+    found += [("mim", polygon.bbox()) for polygon in mim.each()]
+    return found
 
 
 def ring_findings(name, nets, ring_net, middle):
