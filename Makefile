@@ -6,8 +6,9 @@ STAMP := $(VENV)/.installed
 NETLIST := build/netlist
 GDS := build/gds
 CHECKS := build/checks
+PICTURE := build/picture
 
-.PHONY: all venv views update-views check-layout check-symmetry design design-check test signoff clean
+.PHONY: all venv views update-views check-layout check-symmetry picture design design-check test signoff clean
 
 all: signoff
 
@@ -34,6 +35,9 @@ check-symmetry: $(STAMP)
 	signoff extract signoff/sipm_tia.toml $$($(PYTHON) -m huiprimitives.measure.couplings --list)
 	$(PYTHON) -m huiprimitives.measure.couplings --extracted build/extracted --report $(CHECKS)/symmetry.txt
 	$(PYTHON) -m huiprimitives.measure.step_charge --extracted build/extracted --run build/runs/step_charge --report $(CHECKS)/step_charge.txt
+
+picture: $(STAMP)
+	$(PYTHON) -m huiprimitives.picture $(GDS)/sipm_tia.gds $(PICTURE)/sipm_tia.png --cell sipm_tia
 
 # sizing study: device tables, the sizing model and its transistor-level check; the outputs
 # in design/ are committed, and make test compares them with fresh runs
