@@ -31,7 +31,7 @@ def test_rppd_and_cmim_by_hand():
     assert sipm_tia.rppd_ohms(SIZES["rf"], tt) == pytest.approx(unit, rel=1e-9)
     hot = (286 * 19.19 / 1.012 + 70) * (1 + 170e-6 * 58 + 0.4e-6 * 58**2)
     assert sipm_tia.rppd_ohms(SIZES["rf"], slow) == pytest.approx(hot, rel=1e-9)
-    unit = 1.5e-15 * 10.5 * 10.5 + 40e-18 * 42
+    unit = 1.5e-15 * 13.5 * 13.5 + 40e-18 * 54
     assert sipm_tia.cmim_farads(SIZES["cc"], tt) == pytest.approx(16 * unit, rel=1e-9)
     assert sipm_tia.cmim_farads(SIZES["cc"], slow) == pytest.approx(1.1 * 16 * unit, rel=1e-9)
 

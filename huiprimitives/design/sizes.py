@@ -53,7 +53,7 @@ SIZES = {
     "rref": dict(w=1.0, l=14.3, units=1),
     "rflt": dict(w=0.5, l=50.0, units=1),
     "rz": dict(w=1.0, l=7.51, units=1),
-    "cc": dict(w=10.5, l=10.5, units=16),
+    "cc": dict(w=13.5, l=13.5, units=16),
     "rf": dict(w=1.0, l=19.19, units=2, series=2),
     "cf": dict(w=2.83, l=2.83, units=4),
 }

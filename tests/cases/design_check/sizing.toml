@@ -219,8 +219,8 @@ l = 7.51
 units = 1
 
 [sizes.cc]
-w = 10.5
-l = 10.5
+w = 13.5
+l = 13.5
 units = 16
 
 [sizes.rf]
