@@ -3,7 +3,7 @@ import sys
 
 from pathlib import Path
 
-from .blocks import sipm_tia
+from .blocks import sipm_tia, sipm_tia_layout
 from .cells import by_name
 
 
@@ -18,12 +18,14 @@ def main(argv=None):
         netlist, gds = cell.write(args.netlist, args.gds)
         print(f"{cell.name}: {netlist} {gds}")
 
-    # the amplifier's cells have a schematic only until they are laid out
+    # the amplifier and its three cells
     if not args.cells:
         for name, text in sipm_tia.netlists().items():
             path = Path(args.netlist) / f"{name}.spice"
             path.write_text(text)
             print(f"{name}: {path}")
+        for path in sipm_tia_layout.write_gds(args.gds):
+            print(f"{path.stem}: {path}")
     return 0
 
 
