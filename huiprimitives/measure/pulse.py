@@ -18,10 +18,11 @@ STEP_UA = 2
 STEPS = 70
 START_S = 5e-9
 RISE_S = 1e-9
-HOLD_S = 20e-9
+HOLD_S = 40e-9
 
-# the 2 uA gain is the reference for every later step, so its plateau is held three times as
-# long; the slow tail is still about 0.15 % at 20 ns and below 0.01 % at 60 ns
+# the 2 uA gain is the reference for every later step, so its plateau is held longer; on the
+# schematic the slow tail was still about 0.15 % at 20 ns and below 0.01 % at 60 ns, and on
+# the extracted amplifier with its larger Cc a 4 uA plateau still moved 0.13 % at 20 ns
 FIRST_HOLD_S = 60e-9
 
 # the step limit shortens the run; without it the transient took about four times as long at tt
