@@ -25,8 +25,9 @@ HOLD_S = 40e-9
 # the extracted amplifier with its larger Cc a 4 uA plateau still moved 0.13 % at 20 ns
 FIRST_HOLD_S = 60e-9
 
-# the step limit shortens the run; without it the transient took about four times as long at tt
-MAX_STEP_S = 0.5e-9
+# the step limit shortens the run; without it the transient took about four times as long at tt.
+# On the extracted amplifier 1 ns with KLU ran 55 s against 86 s at 0.5 ns, with the same range
+MAX_STEP_S = 1e-9
 
 LIMIT = 0.01
 WINDOW_S = 2e-9
@@ -222,7 +223,8 @@ def staircase_lines(points, stop, max_step, data, columns):
         "vstair stair 0 pwl(",
         *pwl(points),
         "gin 0 in stair 0 1u",
-        ".option reltol=1e-4",
+        # the sparse solver KLU gives the same waveforms about 1.6 times faster on the extracted netlist
+        ".option reltol=1e-4 klu",
         ".control",
         f"tran 0.1n {stop * 1e9:.6g}n 0 {max_step * 1e9:g}n",
         *wrdata(data, columns),
