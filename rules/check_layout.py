@@ -1,5 +1,6 @@
 import argparse
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from huiprimitives.base import read_metadata
@@ -50,6 +51,14 @@ def farthest(distances):
     return f" (farthest N+ {distance:.3f} um from a substrate tie at ({x:.3f}, {y:.3f}) um)"
 
 
+def checked(job):
+    name, gds, reports = job
+    try:
+        return check_cell(name, gds, reports)
+    except CheckError as error:
+        return [f"{name}: cannot be checked: {error}"], False
+
+
 def default_cells():
     return [cell.name for cell in FIRST_CELLS] + list(AMPLIFIER_CELLS)
 
@@ -59,21 +68,20 @@ def main(argv=None):
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--reports", default="build/checks", help="folder for the reports")
     parser.add_argument("cells", nargs="*", help="cells to check (default: every cell in huiprimitives/cells.py and the amplifier's cells)")
+    parser.add_argument("--jobs", type=int, default=4, help="cells checked at once")
     args = parser.parse_args(argv)
 
     names = args.cells or default_cells()
     reports = Path(args.reports)
     reports.mkdir(parents=True, exist_ok=True)
     failed = []
-    for name in names:
-        try:
-            lines, passed = check_cell(name, args.gds, reports)
-        except CheckError as error:
-            lines, passed = [f"{name}: cannot be checked: {error}"], False
-        (reports / f"{name}.txt").write_text("\n".join(lines) + "\n")
-        print("\n".join(lines))
-        if not passed:
-            failed.append(name)
+    jobs = [(name, args.gds, reports) for name in names]
+    with ProcessPoolExecutor(max_workers=max(1, min(args.jobs, len(names)))) as pool:
+        for name, (lines, passed) in zip(names, pool.map(checked, jobs)):
+            (reports / f"{name}.txt").write_text("\n".join(lines) + "\n")
+            print("\n".join(lines))
+            if not passed:
+                failed.append(name)
 
     if failed:
         print(f"check-layout: {len(failed)} of {len(names)} cells fail: {', '.join(failed)}")
