@@ -6,7 +6,7 @@ The amplifier is drawn by ``huiprimitives/blocks/sipm_tia_layout.py`` from the s
 Floorplan
 ---------
 
-IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input pair is the leftmost part of the upper shelf, so the input track is 3 um long inside the core. Rf and Cf sit below the channel to the left of the core. The compensation capacitor and Rz are the leftmost parts of the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows them in the upper shelf. The bias core, the bias lines with their capacitors and the VREF resistors are at the right end.
+IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input pair is the leftmost part of the upper shelf, so the input track runs 2.1 um inside the core. Rf and Cf sit below the channel to the left of the core. The compensation capacitor and Rz are the leftmost parts of the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows these in the upper shelf. The fold mirror follows Rz in the lower shelf, so the fold nodes run 104 um in the channel. The bias core, the VREF resistors and filter and most bias-line capacitors are at the right end.
 
 .. list-table:: Shelves from left to right
    :header-rows: 1
@@ -17,6 +17,8 @@ IN and OUT leave the top cell at its left end, on the two channel tracks that ru
      - pair, cascode_a, cascode_b, loads, driver, follower, line_out, decap_o, bias_n, bias_wide, start_pull, start_sense, start_kick
    * - lower
      - cc, rz, line_fold, decap_p, line_n, casc_bias, decap_c, rref, rflt, rb, decap_r, bias_p
+
+The plan places the follower next to the output pin. Here it is the sixth part of the upper shelf, 119 um from the left end where OUT is labelled, because the pair must stay next to IN and the mirror load and the driver next to Rz and Cc, and the output runs to it on channel track 2. The wiring of that track lies inside the loop, ahead of the feedback network and the load.
 
 Upper parts are placed as drawn, with their source rail and tracks next to the channel. Lower parts are mirrored about the x axis for the same reason. Parts in a shelf are 2 um apart or more, which keeps the n-wells of PMOS parts on different nets apart.
 
@@ -29,7 +31,7 @@ Every pin that is not a supply leaves its part to the left and runs to its net's
 - a gate bar or a source rail on another net than the ring's gets a via at its left end, and the rail leaves on Metal2 because the tracks lie over it,
 - a MIM array's bottom plate drops from its Metal4 exit straight into the channel.
 
-In the gap left of the part each exit turns into a Metal2 column down (or up) to the trunk. Columns are 0.5 um apart over the whole block, Metal2 exits take the columns next to the part, and no two columns share an x, so the routing is free of crossings by construction. Trunks are 0.24 um Metal3 tracks on a 0.5 um pitch, packed by the left-edge rule. The input and the output (FB) keep tracks 0 and 2 from the left end of the core, so that the top cell continues them to Rf and Cf.
+In the gap left of the part each exit turns into a Metal2 column down (or up) to the trunk. Columns are 0.5 um apart over the whole block, Metal2 exits take the columns next to the part, and no two columns share an x, so two wires on one layer never meet and every crossing is between Metal2 and Metal3. Trunks are 0.24 um Metal3 tracks on a 0.5 um pitch, packed by the left-edge rule. The input and the output (FB) keep tracks 0 and 2 from the left end of the core, so that the top cell continues them to Rf and Cf.
 
 Supply pins go straight to their shelf's rail instead, so that no supply current flows in the channel. The rings are strapped to the rails every 20 um along their far wall, and a source rail on the ring's net is joined to the ring at both ends. VSS runs on a 2 um Metal3 rail and VDD on a 2 um Metal2 rail outside it, above the upper and below the lower shelf, joined at the right end of the core and, in the top cell, at its left end.
 
