@@ -47,7 +47,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - R7
      - The CI time budget did not count its runs.
      - Blocks CI if a pulse run passes about 2 minutes.
-     - The pulse bench is one transient staircase, about 20 s a run on the schematic at tt and slow, and every bench sets ``minutes``. In ``signoff run`` the spec group took 128 s with its 20 samples and the faults group 506 s. The extracted netlist will be slower and is not timed yet.
+     - The pulse bench is one transient staircase, and every bench sets ``minutes``. On the extracted amplifier (``parasitics = "rc"``) a pulse run took 2 to 4 minutes, so the pulse and step decks use the KLU solver, which gave the same figures about 1.6 times faster. In ``make signoff`` on 6daecd9, before KLU, the spec group took 1100 s. In ``.ci/run`` on a clean clone at 9626b80 it took 741 s and the faults group 296 s, and ``make test`` with ``make`` 1566 s, while other simulations shared the machine.
      - The per-group times that ``.ci/run`` prints.
    * - R8
      - Project ngspice runs do not load the kit's OSDI models on a fresh machine.
@@ -77,8 +77,8 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - S4
      - The compensation capacitor takes most of the area row.
      - Degrades the area stretch row.
-     - Cc is 2.7 pF in two 30 um units. The area row is not judged until the layout exists.
-     - Nothing yet. The layout does not exist.
+     - Cc is 4.41 pF in 16 units of 13.5 um, 8651 um2 as a cap_array, after extraction asked for more than the 2.67 pF of the sizing. The area row is missed by Cc alone.
+     - The area stretch row in the sign-off: 80462 um2 for the whole amplifier.
    * - P1
      - A bisection of the pulse amplitude can report a range past the true end when the gain error exceeds 1 %, returns and grows again.
      - Blocks the linear range row.

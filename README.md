@@ -39,6 +39,6 @@ The packages named in the specification were all served from PyPI at the pinned 
 | `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossings configuration that `signoff sim` runs outside CI |
 | `tests/` | unit tests, their hand-written inputs (`tests/cases/`), and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
-| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the datasheet of sipm_tia (`sipm_tia.rst`), its layout (`sipm_tia_layout.rst`), its sizing study (`sipm_tia_design.rst`) and the design review table |
+| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the datasheet of sipm_tia (`sipm_tia.rst`), its layout (`sipm_tia_layout.rst`), its figures at the crossings (`sipm_tia_crossings.rst`), its sizing study (`sipm_tia_design.rst`) and the design review table |
