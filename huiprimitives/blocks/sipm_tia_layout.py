@@ -1,12 +1,12 @@
 import math
-from pathlib import Path
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import klayout.db as db
 
 from ..base import META_KEY
 from ..cap_array import STACK_METAL5, CapArray
-from ..draw import RING_WIDTH, VIA, snap, snap_up
+from ..draw import RING_WIDTH, VIA, snap
 from ..layout import Canvas, new_layout, nm
 from . import sipm_tia
 
@@ -66,7 +66,6 @@ class Exit:
     x_pin: float
     direct: bool = False
     x: float = None
-    via: bool = True
 
 
 @dataclass
@@ -460,9 +459,9 @@ def draw_parts(layout, parts):
     return cells
 
 
-def mark(cell, parts):
-    names = sorted({part.cell.name for part in parts})
-    cell.add_meta_info(db.LayoutMetaInfo(META_KEY, {"cell": cell.name, "parts": names}, None, True))
+def mark(cell, names):
+    """The composed cell's metadata: the names of the cells it places."""
+    cell.add_meta_info(db.LayoutMetaInfo(META_KEY, {"cell": cell.name, "parts": sorted(set(names))}, None, True))
 
 
 def top_plate(canvas, part, to):
@@ -500,16 +499,15 @@ def core_layout(layout):
     block.output_bus(named["follower"], named["line_out"], "out2", rails)
 
     # compensation capacitor top plate to the nulling resistor
-    named = {part.name: part for part in parts}
     _, box = named["rz"].pins["n"]
-    block.top_plate_target = named["rz"].at((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    top_plate(canvas, named["cc"], tuple(snap(v) for v in block.top_plate_target))
+    target = named["rz"].at((box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    top_plate(canvas, named["cc"], tuple(snap(value) for value in target))
 
     # ports
     for net, port in (("in", "IN"), ("fb_out", "FB")):
         y = block.track_y(net)
         canvas.pin("Metal3", port, block.left - WIRE / 2 - VIA_END, y - TRUNK / 2, block.left + 1.0, y + TRUNK / 2)
-    mark(canvas.cell, parts)
+    mark(canvas.cell, [part.cell.name for part in parts])
     return canvas, block, rails
 
 
@@ -561,7 +559,7 @@ def top_layout(layout, core, block, rails):
     canvas.pin("Metal3", "VSS", x1, y1, x1 + RAIL, y2)
     x1, y1, _, y2 = boxes["vdd_up"]
     canvas.pin("Metal2", "VDD", x1, y1, x1 + RAIL, y2)
-    canvas.cell.add_meta_info(db.LayoutMetaInfo(META_KEY, {"cell": "sipm_tia", "parts": ["sipm_tia_cf", "sipm_tia_core", "sipm_tia_rf"]}, None, True))
+    mark(canvas.cell, [core.cell.name] + [part.cell.name for part in parts])
     return canvas, cells
 
 
