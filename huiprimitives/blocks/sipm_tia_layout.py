@@ -316,7 +316,7 @@ class Block:
     # supplies
 
     def rails(self):
-        """Rail boxes: (net, layer, box) above the upper and below the lower shelf."""
+        """Rail boxes by name (vss_up, vdd_up, vss_low, vdd_low), above the upper and below the lower shelf."""
         upper = max(p.outline[3] for p in self.parts if not p.lower) if any(not p.lower for p in self.parts) else self.top
         lower = min(p.outline[1] for p in self.parts if p.lower)
         x1 = self.left - 2 * SENSE_REACH if self.sense else self.left
@@ -367,20 +367,25 @@ class Block:
         net = part.connections.get(part.primitive.ring_net())
         if net not in SUPPLIES:
             return
-        wall = part.ring[3] - RING_WIDTH / 2
-        side = "low" if part.lower else "up"
-        rail = rails[f"{net}_{side}"]
+        rail = rails[f"{net}_{'low' if part.lower else 'up'}"]
+        far = rail[1] + 0.1 if part.lower else rail[3] - 0.1
+        if net == "vss":
+            far = (rail[1] + rail[3]) / 2
         for x in self.strap_xs(part):
-            gx, gy = part.at(x, wall)
-            far = rail[1] + 0.1 if part.lower else rail[3] - 0.1
-            if net == "vss":
-                far = (rail[1] + rail[3]) / 2
-            self.box("Metal2", gx - STRAP / 2, min(gy, far) - VIA / 2 - VIA_END, gx + STRAP / 2, max(gy, far) + VIA / 2 + VIA_END)
-            for dx in (-0.21, 0.21):
-                if not isinstance(part.primitive, CapArray):
-                    self.cut("Via1", gx + dx, gy)
-                if net == "vss":
-                    self.cut("Via2", gx + dx, far)
+            self.strap(part, x, far, via2=net == "vss")
+
+    def strap(self, part, x, to, via2):
+        """A Metal2 strap from the far wall of a part's ring to a height, two cuts at each end.
+
+        A MIM array's wall needs no Via1, because its tie-off via stacks already reach Metal2 there.
+        """
+        gx, gy = part.at(x, part.ring[3] - RING_WIDTH / 2)
+        self.box("Metal2", gx - STRAP / 2, min(gy, to) - VIA / 2 - VIA_END, gx + STRAP / 2, max(gy, to) + VIA / 2 + VIA_END)
+        for dx in (-0.21, 0.21):
+            if not isinstance(part.primitive, CapArray):
+                self.cut("Via1", gx + dx, gy)
+            if via2:
+                self.cut("Via2", gx + dx, to)
 
     def free_columns(self, part, low, high, every, avoid=()):
         """Places in a part, in cell coordinates, where a Metal2 column from low to high meets none of its Metal2, straps or exits."""
@@ -426,16 +431,11 @@ class Block:
         centre = (bus[1] + bus[3]) / 2
 
         # follower ring and source rail up to the bus
-        wall = source.ring[3] - RING_WIDTH / 2
         x1, _, x2, _ = source.ring
         count = max(1, int((x2 - x1) / BUS_TAP_EVERY))
         walls = [snap(x1 + (x2 - x1) * (index + 0.5) / count) for index in range(count)]
         for x in walls:
-            gx, gy = source.at(x, wall)
-            self.box("Metal2", gx - STRAP / 2, gy - VIA / 2 - VIA_END, gx + STRAP / 2, centre + VIA / 2 + VIA_END)
-            for dx in (-0.21, 0.21):
-                self.cut("Via1", gx + dx, gy)
-                self.cut("Via2", gx + dx, centre)
+            self.strap(source, x, centre, via2=True)
         for x in self.free_columns(source, -RAIL_HALF, source.ring[3], BUS_TAP_EVERY, avoid=walls):
             self.column(source, x, 0.0, centre, via1=True)
             self.cut("Via2", source.at(x, 0.0)[0], centre)
