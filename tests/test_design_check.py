@@ -1,4 +1,5 @@
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -12,6 +13,8 @@ from huiprimitives.design.check import (
     Bench,
     CheckError,
     Failed,
+    Member,
+    least_margin,
     load_sizing,
     loop_margin,
     output_range,
@@ -22,6 +25,7 @@ from huiprimitives.design.check import (
 from huiprimitives.design.corners import BY_NAME, CORNERS
 from huiprimitives.design.sizes import SIZES
 from huiprimitives.design.toml_out import dumps
+from huiprimitives.measure import loop, ringing
 
 CASES = Path(__file__).parent / "cases" / "design_check"
 SIZING = CASES / "sizing.toml"
@@ -192,6 +196,122 @@ def test_positive_feedback_fails():
     assert all(value == Failed("positive feedback") for value in figures.values())
 
 
+# sipm family
+
+def margin(pm_deg, fc_mhz=200.0):
+    return {"loop_gain_dc": 1600.0, "fc_mhz": fc_mhz, "pm_deg": pm_deg}
+
+
+FIRST, SECOND, THIRD = check.SIPM_FAMILY[:3]
+NO_CROSSING = {"loop_gain_dc": 1600.0, "fc_mhz": Failed("no unity crossing"), "pm_deg": Failed("no unity crossing")}
+POSITIVE = {name: Failed("positive feedback") for name in ("loop_gain_dc", "fc_mhz", "pm_deg")}
+
+
+def test_family_order():
+    labels = [member.label for member in check.SIPM_FAMILY]
+    assert labels == ["1k/0.02p", "1k/0.1p", "3k/0.02p", "3k/0.1p", "10k/0.02p", "10k/0.1p"]
+
+
+@pytest.mark.parametrize("margins, expected", [
+    ({FIRST: margin(60, 150), SECOND: margin(55, 220)}, SECOND),
+    ({FIRST: margin(55, 220), SECOND: margin(60, 150)}, FIRST),
+    ({FIRST: margin(55, 150), SECOND: margin(55, 220)}, FIRST),
+    ({SECOND: margin(55, 220), FIRST: margin(55, 150)}, SECOND),
+    ({FIRST: margin(20), SECOND: NO_CROSSING, THIRD: margin(10)}, SECOND),
+    ({FIRST: margin(20), SECOND: POSITIVE, THIRD: NO_CROSSING}, SECOND),
+])
+def test_least_margin(margins, expected):
+    member, figures = least_margin(margins)
+    assert member == expected
+    assert figures == margins[expected]
+
+
+def test_no_members_fail():
+    with pytest.raises(CheckError):
+        least_margin({})
+
+
+def test_sipm_loop_deck():
+    lines = check.loop_lines(check.sipm_lines(Member("3k", "0.1p")))
+    sipm = [line for line in lines if line.split()[0] in ("cgrid", "rquench", "cquench", "ccell")]
+    assert sipm == ["cgrid in 0 0.1p", "rquench in cell 3k", "cquench in cell {(1p - 0.1p) / 10}", "ccell cell 0 {1p - 0.1p}"]
+    assert not [line for line in lines if line.startswith("cdet")]
+
+    # the rest as in the 1 pF run
+    plain = check.loop_lines()
+    assert "cdet in 0 1p" in plain
+    assert [line for line in lines if line not in sipm] == [line for line in plain if line != "cdet in 0 1p"]
+
+
+def test_sipm_lines_follow_the_signoff_bench():
+    values = {"rs": "10k", "cg": "0.02p"}
+    expected = []
+    for line in loop.sipm_lines():
+        if line.startswith("*"):
+            continue
+        line = re.sub(r"\{(rs|cg)\}", lambda found: values[found.group(1)], line)
+        expected.append(re.sub(r"\b(rs|cg)\b", lambda found: values[found.group(1)], line))
+    assert check.sipm_lines(Member("10k", "0.02p")) == expected
+
+
+def test_ringing_deck():
+    lines = check.ringing_lines(check.RINGING_MEMBER)
+    pulse = [line for line in ringing.deck().splitlines() if line.startswith("isipm")]
+    assert pulse == ["isipm 0 cell pulse(0 30u 10n 0.1n 0.1n 0.9n 1)"]
+    assert pulse[0] in lines
+    assert ".option reltol=1e-4 klu" in lines
+    assert "tran 0.05n 300n 0 0.05n" in lines
+    assert "cgrid in 0 0.02p" in lines
+    assert "rquench in cell 10k" in lines
+    assert not [line for line in lines if line.startswith("cdet")]
+
+
+# ringing
+
+TIME = np.linspace(0, 300e-9, 6001)
+
+
+def charge(bump=0.6e-3):
+    """OUT falling 30 mV on the charge and back by 40 ns, with a bump at 100 ns."""
+    return np.interp(TIME, [0, 10e-9, 11e-9, 40e-9, 95e-9, 100e-9, 105e-9, 300e-9], [1.06, 1.06, 1.03, 1.06, 1.06, 1.06 + bump, 1.06, 1.06])
+
+
+def write_ringing(path, time, output):
+    lines = [" time              v(out)"] + [f" {t:.10e}  {v:.10e}" for t, v in zip(time, output)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ringing_share(tmp_path):
+    assert check.ringing_share(write_ringing(tmp_path / "ringing.txt", TIME, charge())) == pytest.approx(2.0, rel=1e-3)
+
+
+def test_ringing_to_the_end_fails(tmp_path):
+    output = charge() + np.where(TIME > 40e-9, 1e-3 * np.sin(2 * math.pi * 50e6 * TIME), 0)
+    with pytest.raises(CheckError, match="ringing.txt: OUT still moves"):
+        check.ringing_share(write_ringing(tmp_path / "ringing.txt", TIME, output))
+
+
+def test_short_ringing_run_fails(tmp_path):
+    short = TIME <= 200e-9
+    with pytest.raises(CheckError, match="the run spans 0 to 200 ns"):
+        check.ringing_share(write_ringing(tmp_path / "ringing.txt", TIME[short], charge()[short]))
+
+
+def test_missing_ringing_fails(tmp_path):
+    with pytest.raises(CheckError, match="wrote no data"):
+        check.ringing_share(tmp_path / "ringing.txt")
+
+
+def test_garbled_ringing_fails(tmp_path):
+    path = write_ringing(tmp_path / "ringing.txt", TIME, charge())
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("e-", "e--", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CheckError, match="ringing.txt:4: unread line"):
+        check.ringing_share(path)
+
+
 # inputs
 
 def write(tmp_path, data):
@@ -261,6 +381,22 @@ def test_bad_predictions_fail(tmp_path, change, corner, message):
     _, predictions = load_sizing(write(tmp_path, data))
     with pytest.raises(CheckError, match=message):
         check.corner_predictions(tmp_path / "sizing.toml", predictions, corner)
+
+
+def test_sipm_figures_are_not_predicted(tmp_path):
+    data = tomllib.loads(SIZING.read_text())
+    data["prediction"]["tt"].update(sipm_pm_deg=50, sipm_member="10k/0.02p")
+    _, predictions = load_sizing(write(tmp_path, data))
+    found = check.corner_predictions(tmp_path / "sizing.toml", predictions, "tt")
+    assert "sipm_pm_deg" not in found
+    assert "sipm_member" not in found
+
+    results = {"tt": {"pm_deg": 68.0, "sipm_pm_deg": 59.7, "sipm_member": "10k/0.02p"}}
+    assert check.rows(results, {"tt": {"pm_deg": 70, "sipm_pm_deg": 50}}) == [
+        ("tt", "pm_deg", "70", "68", "deg"),
+        ("tt", "sipm_pm_deg", "", "59.7", "deg"),
+        ("tt", "sipm_member", "", "10k/0.02p", ""),
+    ]
 
 
 def test_sweep_reads():
@@ -348,6 +484,18 @@ def test_ac_at_tt(home):
     assert figures["pullup_region"] in ("saturation", "triode")
 
 
+def test_sipm_loop_at_tt(home):
+    circuit = check.subckt(SIZES)
+    plain = check.loop_figures(Bench("loop", BY_NAME["tt"], "tt"), spice.prepare(home / "loop"), circuit, SIZES)
+    folder = spice.prepare(home / "loop_sipm")
+    figures = check.sipm_loop_figures(Bench("loop_sipm", BY_NAME["tt"], "tt", member=Member("10k", "0.02p")), folder, circuit, SIZES)
+    assert "rquench in cell 10k" in (folder / "deck.cir").read_text().splitlines()
+
+    # the detector's capacitance does not matter at the low end
+    assert figures["loop_gain_dc"] == pytest.approx(plain["loop_gain_dc"], rel=1e-3)
+    assert plain["loop_gain_dc"] > 100
+
+
 def test_failed_bench_fails_the_check(tmp_path, monkeypatch):
     def crashed(bench, folder, circuit, sizes):
         raise spice.SpiceError("ngspice on deck.cir failed (exit 1)")
@@ -366,6 +514,24 @@ def test_failed_bench_fails_the_check(tmp_path, monkeypatch):
     assert "tt,zt_kohm,5,failed,kohm" in table
     assert "tt,overshoot_full_pct,4,no transimpedance,%" in table
     assert "tt,pm_deg,70,1,deg" in table
+    assert "tt,sipm_pm_deg,,1,deg" in table
+    assert "tt,sipm_member,,1k/0.02p," in table
+    assert "tt,sipm_ringing_pct,,1,%" in table
+
+
+def test_failed_member_fails_the_sipm_margin(tmp_path, monkeypatch):
+    def figures(bench, folder, circuit, sizes):
+        if bench.member == Member("3k", "0.1p"):
+            raise CheckError("no loop.txt")
+        return {name: 1.0 for name in check.BENCH_FIGURES[bench.kind]}
+
+    monkeypatch.setattr(check, "BENCHES", {kind: figures for kind in check.BENCH_FIGURES})
+    results, errors, _ = check.check_corners(SIZES, [BY_NAME["tt"]], 0, tmp_path / "runs", 2, progress=lambda line: None)
+    assert errors == ["tt/loop_sipm 3k/0.1p: no loop.txt"]
+    assert results["tt"]["sipm_pm_deg"] == Failed("failed")
+    assert results["tt"]["sipm_fc_mhz"] == Failed("failed")
+    assert results["tt"]["sipm_member"] == "3k/0.1p"
+    assert results["tt"]["pm_deg"] == 1.0
 
 
 def test_committed_flat_deck_is_the_generator_output():

@@ -72,6 +72,8 @@ def core_parts():
         (resistor("rref", "rref"), "rref", dict(p="vdd", n="vr", body="vss")),
         (resistor("rflt", "rflt"), "rflt", dict(p="vr", n="vref", body="vss")),
         (row("decap_r", NMOS, "decap_r"), "decap_r", dict(g="vref", out1="vss", s="vss", b="vss")),
+        # input capacitor
+        (row("decap_in", NMOS, "decap_in"), "decap_in", dict(g="in", out1="vss", s="vss", b="vss")),
         # folded first stage
         (pair, "pair", dict(ga="in", gb="vref", da="fold_a", db="fold_b", s="tail", b="vss")),
         (cascode, "cascode_a", dict(g="cb", out1="xa", s="fold_a", b="vdd")),
@@ -86,7 +88,7 @@ def core_parts():
 
 
 RF = resistor("rf", "rf")
-CF = capacitor("cf", "cf", 2, 2)
+CF = capacitor("cf", "cf", 1, 1)
 PORTS = {"in": "IN", "fb_out": "FB", "vdd": "VDD", "vss": "VSS"}
 
 

@@ -45,7 +45,7 @@ RAIL_HALF = 0.15
 TOP_WIRE = 2.0
 TOP_CLEAR = 1.2
 
-UPPER = ["pair", "cascode_a", "cascode_b", "loads", "driver", "follower", "line_out", "decap_o", "bias_n", "bias_wide", "start_pull", "start_sense", "start_kick"]
+UPPER = ["decap_in", "pair", "cascode_a", "cascode_b", "loads", "driver", "follower", "line_out", "decap_o", "bias_n", "bias_wide", "start_pull", "start_sense", "start_kick"]
 LOWER = ["cc", "rz", "line_fold", "decap_p", "line_n", "casc_bias", "decap_c", "rref", "rflt", "rb", "decap_r", "bias_p"]
 
 # tracks kept for the ports that leave the core to the left

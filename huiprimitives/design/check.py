@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import spice
+from ..measure import ringing
+from ..measure.pulse import MeasureError
 from .corners import BY_NAME, CORNERS, Corner
 from .flat_deck import FEEDBACK, PASSIVES, ROLES, header, subckt
 
@@ -32,6 +34,25 @@ AC_PER_DECADE = 200
 REFERENCE_HZ = 1e6
 NOISE_HZ = 10e6
 PSRR_HZ = 1e6
+
+
+@dataclass(frozen=True)
+class Member:
+    """One SiPM of the family, rs and cg as the deck writes them."""
+
+    rs: str
+    cg: str
+
+    @property
+    def label(self):
+        return f"{self.rs}/{self.cg}"
+
+
+# sipm family of the sipm_phase_margin row, in its order
+SIPM_FAMILY = tuple(Member(rs, cg) for rs in ("1k", "3k", "10k") for cg in ("0.02p", "0.1p"))
+
+# the member with the least margin in exploratory runs
+RINGING_MEMBER = Member("10k", "0.02p")
 
 # steps
 SMALL_STEP_A = 2e-6
@@ -64,11 +85,18 @@ PREDICTIONS = (
 )
 TEXT_PREDICTIONS = ("pullup_region",)
 
+# figures that the sizing model does not predict, whose predicted column stays empty
+UNPREDICTED = ("sipm_pm_deg", "sipm_fc_mhz", "sipm_member", "sipm_ringing_pct")
+
 # figure, unit, in the order of the table
 FIGURES = (
     ("loop_gain_dc", "V/V"),
     ("fc_mhz", "MHz"),
     ("pm_deg", "deg"),
+    ("sipm_pm_deg", "deg"),
+    ("sipm_fc_mhz", "MHz"),
+    ("sipm_member", ""),
+    ("sipm_ringing_pct", "%"),
     ("zt_kohm", "kohm"),
     ("bw_mhz", "MHz"),
     ("in_pa", "pA/rtHz"),
@@ -87,7 +115,7 @@ FIGURES = (
 UNITS = dict(FIGURES) | {"worst_range_v": "V", "worst_seed": ""}
 
 # the timeouts only stop a hung ngspice, since a run takes a few seconds to a minute
-TIMEOUT_S = {"ac": 300, "loop": 300, "noise": 300, "psrr": 300, "step": 1200, "range": 600}
+TIMEOUT_S = {"ac": 300, "loop": 300, "noise": 300, "psrr": 300, "step": 1200, "range": 600, "ringing": 1200}
 
 
 class CheckError(RuntimeError):
@@ -165,12 +193,15 @@ def check_size(path, role, size, keys):
 
 
 def corner_predictions(path, predictions, corner):
-    """Predictions of one corner: every key of PREDICTIONS, checked for its type, and any other figure of the table."""
+    """Predictions of one corner: every key of PREDICTIONS, checked for its type, and any other figure of the table.
+
+    A figure of UNPREDICTED is left out even when the table holds it.
+    """
     table = predictions.get(corner)
     if not isinstance(table, dict):
         raise CheckError(f"{path}: no [prediction.{corner}] table")
     found = {}
-    optional = [name for name, _ in FIGURES if name in table and name not in PREDICTIONS]
+    optional = [name for name, _ in FIGURES if name in table and name not in (*PREDICTIONS, *UNPREDICTED)]
     for key in (*PREDICTIONS, *optional):
         if key not in table:
             raise CheckError(f"{path}: prediction.{corner} has no {key}")
@@ -258,6 +289,30 @@ def loop_margin(frequency, loop):
 
     fc = crossings[0]
     return result | {"fc_mhz": fc / 1e6, "pm_deg": 180 + at_log(frequency, phase, fc)}
+
+
+def least_margin(margins):
+    """Member and loop figures of the least phase margin, margins being {member: loop_margin figures} in the family's order.
+
+    A member without a margin wins over any number; on a tie the first member wins.
+    """
+    if not margins:
+        raise CheckError("no sipm members")
+    for member, figures in margins.items():
+        if not decided(figures["pm_deg"]):
+            return member, figures
+    member = min(margins, key=lambda candidate: margins[candidate]["pm_deg"])
+    return member, margins[member]
+
+
+def ringing_share(path):
+    """Ringing of a wrdata file of the charge transient, in % of the peak."""
+    time, output = read_columns(path, ringing.COLUMNS)
+    try:
+        found = ringing.ringing(time, output)
+    except MeasureError as error:
+        raise CheckError(f"{path}: {error}") from None
+    return 100 * found.share
 
 
 def step_response(t, output, start=STEP_AT_S, settled_from=SETTLED_FROM_S):
@@ -379,7 +434,17 @@ def ac_lines(sizes):
     ]
 
 
-def loop_lines():
+def sipm_lines(member):
+    """The sign-off bench's SiPM equivalent circuit at in, all cells idle, with the member's rs and cg."""
+    return [
+        f"cgrid in 0 {member.cg}",
+        f"rquench in cell {member.rs}",
+        f"cquench in cell {{(1p - {member.cg}) / 10}}",
+        f"ccell cell 0 {{1p - {member.cg}}}",
+    ]
+
+
+def loop_lines(detector=(f"cdet in 0 {DETECTOR}",)):
     # the 1 MH choke closes the loop for the operating point and opens it for ac, where the
     # 1 F capacitor drives the feedback network's end of the break
     return [
@@ -389,7 +454,7 @@ def loop_lines():
         "cinject return inject 1",
         "vinject inject 0 dc 0 ac 1",
         "vdd vdd 0 {vsupply}",
-        f"cdet in 0 {DETECTOR}",
+        *detector,
         f"cload drive 0 {LOAD}",
         ".control",
         f"ac dec {AC_PER_DECADE} {AC_START_HZ:g} {AC_STOP_HZ:g}",
@@ -433,6 +498,23 @@ def step_lines(amplitude):
     ]
 
 
+def ringing_lines(member):
+    start, edge, top = (f"{seconds * 1e9:g}n" for seconds in (ringing.START_S, ringing.EDGE_S, ringing.TOP_S))
+    step, stop = f"{ringing.MAX_STEP_S * 1e9:g}n", f"{ringing.STOP_S * 1e9:g}n"
+    return [
+        "xamp in out vdd 0 sipm_tia_flat",
+        "vdd vdd 0 {vsupply}",
+        *sipm_lines(member),
+        f"isipm 0 cell pulse(0 {ringing.CURRENT_A * 1e6:g}u {start} {edge} {edge} {top} 1)",
+        f"cload out 0 {LOAD}",
+        ".option reltol=1e-4 klu",
+        ".control",
+        f"tran {step} {stop} 0 {step}",
+        *wrdata("ringing.txt", *ringing.COLUMNS[1:]),
+        ".endc",
+    ]
+
+
 def range_lines():
     return amplifier("iin 0 in dc 0") + [
         ".control",
@@ -451,16 +533,23 @@ class Bench:
     label: str
     seed: int | None = None
     amplitude: float | None = None
+    member: Member | None = None
 
     @property
     def name(self):
-        return f"{self.label}/{self.kind}"
+        return f"{self.label}/{self.kind}" + (f" {self.member.label}" if self.member else "")
+
+    @property
+    def folder(self):
+        folder = Path(self.label) / self.kind
+        return folder / f"{self.member.rs}_{self.member.cg}" if self.member else folder
 
 
 def run_deck(bench, folder, circuit, lines, printed=(), data=None):
     if data:
         (folder / data).unlink(missing_ok=True)
-    text = deck(bench.corner, f"sipm_tia_flat {bench.kind}, corner {bench.label}", circuit, lines, bench.seed)
+    title = f"sipm_tia_flat {bench.kind}, corner {bench.label}" + (f", sipm {bench.member.label}" if bench.member else "")
+    text = deck(bench.corner, title, circuit, lines, bench.seed)
     (folder / "deck.cir").write_text(text)
     timeout = TIMEOUT_S[bench.kind.partition("_")[0]]
     return spice.run(folder, "deck.cir", printed, timeout=timeout)
@@ -483,6 +572,16 @@ def ac_figures(bench, folder, circuit, sizes):
 def loop_figures(bench, folder, circuit, sizes):
     run_deck(bench, folder, circuit, loop_lines(), data="loop.txt")
     return loop_margin(*ac_columns(folder / "loop.txt", "loop"))
+
+
+def sipm_loop_figures(bench, folder, circuit, sizes):
+    run_deck(bench, folder, circuit, loop_lines(sipm_lines(bench.member)), data="loop.txt")
+    return loop_margin(*ac_columns(folder / "loop.txt", "loop"))
+
+
+def ringing_figures(bench, folder, circuit, sizes):
+    run_deck(bench, folder, circuit, ringing_lines(bench.member), data="ringing.txt")
+    return {"sipm_ringing_pct": ringing_share(folder / "ringing.txt")}
 
 
 def noise_figures(bench, folder, circuit, sizes):
@@ -512,6 +611,8 @@ def range_figures(bench, folder, circuit, sizes):
 BENCHES = {
     "ac": ac_figures,
     "loop": loop_figures,
+    "loop_sipm": sipm_loop_figures,
+    "ringing": ringing_figures,
     "noise": noise_figures,
     "psrr": psrr_figures,
     "step_small": step_figures,
@@ -525,7 +626,7 @@ def run_all(benches, circuit, sizes, runs, jobs, collect):
 
     def one(bench):
         started = time.monotonic()
-        folder = spice.prepare(Path(runs) / bench.label / bench.kind)
+        folder = spice.prepare(Path(runs) / bench.folder)
         try:
             figures, error = BENCHES[bench.kind](bench, folder, circuit, sizes), None
         except (spice.SpiceError, CheckError) as problem:
@@ -540,6 +641,8 @@ def run_all(benches, circuit, sizes, runs, jobs, collect):
 BENCH_FIGURES = {
     "ac": ("zt_kohm", "bw_mhz", "idd_ma", "vq_v", "pullup_ua", "pullup_region"),
     "loop": ("loop_gain_dc", "fc_mhz", "pm_deg"),
+    "loop_sipm": ("loop_gain_dc", "fc_mhz", "pm_deg"),
+    "ringing": ("sipm_ringing_pct",),
     "noise": ("in_pa",),
     "psrr": ("psrr_db",),
     "step_small": ("overshoot_small_pct",),
@@ -552,20 +655,25 @@ def check_corners(sizes, corners, samples, runs, jobs, progress=print):
     """Simulated figures {label: {figure: value}}, errors and the seconds of each run."""
     circuit = subckt(sizes)
     results = {corner.name: {} for corner in corners}
+    margins = {corner.name: {} for corner in corners}
     errors, timings = [], []
 
     def collect(bench, figures, error, seconds):
         if error:
             errors.append(error)
             figures = {name: Failed("failed") for name in BENCH_FIGURES[bench.kind]}
-        results.setdefault(bench.label, {}).update(figures)
+        if bench.kind == "loop_sipm":
+            margins[bench.label][bench.member] = figures
+        else:
+            results.setdefault(bench.label, {}).update(figures)
         timings.append((bench.kind, bench.label, seconds))
         progress(f"{bench.name}: {seconds:.1f} s{', failed' if error else ''}")
 
     # ac first, since the full step is sized from the transimpedance
     run_all([Bench("ac", corner, corner.name) for corner in corners], circuit, sizes, runs, jobs, collect)
 
-    benches = []
+    # the transients first, since they are the longest runs
+    benches = [Bench("ringing", corner, corner.name, member=RINGING_MEMBER) for corner in corners]
     for corner in corners:
         zt_kohm = results[corner.name].get("zt_kohm")
         benches.append(Bench("step_small", corner, corner.name, amplitude=SMALL_STEP_A))
@@ -582,7 +690,12 @@ def check_corners(sizes, corners, samples, runs, jobs, progress=print):
         benches += [Bench("range", MISMATCH, sample_label(seed), seed=seed) for seed in range(1, samples + 1)]
     for corner in corners:
         benches += [Bench("loop", corner, corner.name), Bench("noise", corner, corner.name), Bench("psrr", corner, corner.name)]
+        benches += [Bench("loop_sipm", corner, corner.name, member=member) for member in SIPM_FAMILY]
     run_all(benches, circuit, sizes, runs, jobs, collect)
+
+    for corner in corners:
+        member, figures = least_margin({member: margins[corner.name][member] for member in SIPM_FAMILY})
+        results[corner.name] |= {"sipm_pm_deg": figures["pm_deg"], "sipm_fc_mhz": figures["fc_mhz"], "sipm_member": member.label}
 
     if "slow" in results and samples:
         seed, worst = worst_sample({seed: results[sample_label(seed)]["range_v"] for seed in range(1, samples + 1)})
@@ -615,7 +728,7 @@ def rows(results, predictions):
         for name in order:
             if name not in figures:
                 continue
-            predicted = number(expected[name]) if name in expected else ""
+            predicted = number(expected[name]) if name in expected and name not in UNPREDICTED else ""
             found.append((label, name, predicted, number(figures[name]), UNITS[name]))
     return found
 

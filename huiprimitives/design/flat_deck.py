@@ -26,6 +26,8 @@ ROLES = {
     "decap_o": ("pmos", "vdd", "po", "vdd", "vdd"),
     "ref_sink": ("nmos", "vr", "nb", "vss", "vss"),
     "decap_r": ("nmos", "vss", "vref", "vss", "vss"),
+    # gate capacitance at the input, which holds the loop's feedback factor down when a SiPM drives it
+    "decap_in": ("nmos", "vss", "in", "vss", "vss"),
     # folded first stage
     "tail": ("nmos", "tail", "nd", "vss", "vss"),
     "pair_a": ("nmos", "fa", "in", "tail", "vss"),

@@ -40,6 +40,9 @@ GAMMA = 2 / 3
 # pull-up and cascodes agree within 25 %)
 OVERLAP_F_PER_UM = 0.45e-15
 JUNCTION_F_PER_UM = 0.17e-15
+# gate capacitance of an NMOS or PMOS capacitor in strong inversion, read from the kit model
+# at tt with 1.0 V on an NMOS of 6.5 x 10 um (0.81 pF) and 0.75 V on a PMOS of 10 x 10 um (1.20 pF)
+GATE_F_PER_UM2 = 12.5e-15
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -60,6 +63,10 @@ class SizingError(RuntimeError):
 def width(size):
     """Total width in um of a device of equal units."""
     return size["w"] * size["fingers"] * size["units"]
+
+
+def gate_capacitance(size):
+    return GATE_F_PER_UM2 * size["w"] * size["l"] * size["fingers"] * size["units"]
 
 
 def rppd_ohms(size, corner):
@@ -272,6 +279,7 @@ def predict(table, corner, sizes=SIZES):
     load = device(table, name, "load_b", branch["cascode"], sizes)
     driver = device(table, name, "driver", branch["gain"], sizes)
     gain_load = device(table, name, "gain_load", branch["gain"], sizes)
+    input_capacitance = pair.cgg / 2 + gate_capacitance(sizes["decap_in"])
 
     def stage(follower_amps):
         follower = device(table, name, "follower", follower_amps, sizes)
@@ -289,7 +297,7 @@ def predict(table, corner, sizes=SIZES):
         c_out = CLOAD + JUNCTION_F_PER_UM * pull_up.width
         values = dict(
             gm1=pair.gm, r1=r1, c1=c1, gm2=driver.gm, r2=r2, c2=c2, gmf=follower.gm, af=af, c_out=c_out,
-            cc=capacitor["cc"], rz=resistor["rz"], rf=resistor["rf"], cf=capacitor["cf"], cdet=CDET, cin=pair.cgg / 2,
+            cc=capacitor["cc"], rz=resistor["rz"], rf=resistor["rf"], cf=capacitor["cf"], cdet=CDET, cin=input_capacitance,
         )
         mirror = device(table, name, "load_a", branch["cascode"], sizes)
         fold_model = dict(
@@ -300,7 +308,7 @@ def predict(table, corner, sizes=SIZES):
             bridge=bridge,
             # the pull-up and gain load hang on one bias line, which their drains couple into
             gm_line=line.gm,
-            c_line=pull_up.cgg + gain_load.cgg + 1e-15 * 8.5 * sizes["decap_o"]["w"] * sizes["decap_o"]["l"],
+            c_line=pull_up.cgg + gain_load.cgg + gate_capacitance(sizes["decap_o"]),
             gm_gain_load=gain_load.gm,
             c_gain_load=OVERLAP_F_PER_UM * gain_load.width,
             gm_pull_up=pull_up_gm,
@@ -323,10 +331,10 @@ def predict(table, corner, sizes=SIZES):
     en2 = 2 * 4 * kt * GAMMA / pair.gm * (1 + (fold.gm + load.gm) / pair.gm)
     reference_sink = device(table, name, "ref_sink", branch["reference"], sizes)
     raw = 4 * kt * resistor["rref"] + 4 * kt * GAMMA * reference_sink.gm * resistor["rref"] ** 2
-    decap = 1e-15 * 8.5 * sizes["decap_r"]["w"] * sizes["decap_r"]["l"] * sizes["decap_r"]["units"]
+    decap = gate_capacitance(sizes["decap_r"])
     omega = 2 * math.pi * NOISE_FREQUENCY
     filtered = (raw + 4 * kt * resistor["rflt"]) / (1 + (omega * resistor["rflt"] * decap) ** 2)
-    admittance2 = (1 / resistor["rf"]) ** 2 + (omega * (CDET + pair.cgg / 2 + capacitor["cf"])) ** 2
+    admittance2 = (1 / resistor["rf"]) ** 2 + (omega * (CDET + input_capacitance + capacitor["cf"])) ** 2
     noise = math.sqrt(4 * kt / resistor["rf"] + (en2 + filtered) * admittance2)
 
     # range: the driver reaches its saturation edge with the follower at the bottom of the swing

@@ -33,6 +33,8 @@ SIZES = {
     # reference
     "ref_sink": units(NMOS_UNIT, 1),
     "decap_r": dict(w=10.0, l=10.0, fingers=1, units=6),
+    # input capacitor
+    "decap_in": dict(w=4.4, l=2.0, fingers=2, units=4),
     # folded first stage
     "tail": units(NMOS_UNIT, 20),
     "pair_a": dict(w=5.0, l=0.13, fingers=2, units=12),
@@ -44,7 +46,7 @@ SIZES = {
     "load_a": units(NMOS_UNIT, 3),
     "load_b": units(NMOS_UNIT, 3),
     # gain stage and follower
-    "driver": dict(w=3.25, l=0.13, fingers=2, units=6),
+    "driver": dict(w=3.25, l=0.13, fingers=2, units=5),
     "gain_load": units(PMOS_UNIT, 20),
     "follower": dict(w=5.0, l=0.13, fingers=2, units=48),
     "pull_up": units(PMOS_UNIT, 36),
@@ -52,8 +54,8 @@ SIZES = {
     "rb": dict(w=1.0, l=18.5, units=1),
     "rref": dict(w=1.0, l=14.3, units=1),
     "rflt": dict(w=0.5, l=50.0, units=1),
-    "rz": dict(w=1.0, l=7.51, units=1),
+    "rz": dict(w=1.0, l=9.5, units=1),
     "cc": dict(w=13.5, l=13.5, units=16),
     "rf": dict(w=1.0, l=19.19, units=2, series=2),
-    "cf": dict(w=2.83, l=2.83, units=4),
+    "cf": dict(w=2.83, l=2.83, units=1),
 }

@@ -120,6 +120,12 @@ l = 10
 fingers = 1
 units = 6
 
+[sizes.decap_in]
+w = 4.4
+l = 2
+fingers = 2
+units = 4
+
 [sizes.tail]
 w = 2
 l = 1
@@ -178,7 +184,7 @@ units = 3
 w = 3.25
 l = 0.13
 fingers = 2
-units = 6
+units = 5
 
 [sizes.gain_load]
 w = 4
@@ -215,7 +221,7 @@ units = 1
 
 [sizes.rz]
 w = 1
-l = 7.51
+l = 9.5
 units = 1
 
 [sizes.cc]
@@ -232,7 +238,7 @@ series = 2
 [sizes.cf]
 w = 2.83
 l = 2.83
-units = 4
+units = 1
 
 [prediction.tt]
 loop_gain_dc = 1550

@@ -33,7 +33,7 @@ The packages named in the specification were all served from PyPI at the pinned 
 |---|---|
 | `huiprimitives/` | the primitives, the cell list (`cells.py`), and the build (`python -m huiprimitives.build`) |
 | `huiprimitives/blocks/` | blocks assembled from primitive cells: the schematic (`sipm_tia.py`) and the layout (`sipm_tia_layout.py`) of sipm_tia |
-| `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot and the loop gain of the benches |
+| `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot, the loop gain and the ringing after a SiPM charge of the benches |
 | `benches/sipm_tia/` | the ngspice testbenches of the specification's rows, run by the sign-off |
 | `huiprimitives/design/` | the sizing study of sipm_tia: corners, device tables, loop model, sizing model and the transistor-level check of the flat deck |
 | `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
