@@ -72,13 +72,13 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - S3
      - The supply current does not close with a real bias cell.
      - Blocks the supply current row at a corner or crossing.
-     - The bias cell is a beta multiplier with an rppd resistor. The model puts its current at 19.5 to 49.5 uA over corners and crossings, so the supply current was set to 1.9 mA at tt, and the worst in the flat deck is 2.72 mA at fast_hot.
+     - The bias cell is a beta multiplier with an rppd resistor. The model puts its current at 19.5 to 49.5 uA over corners and crossings, so the supply current was set to 1.9 mA at tt, and the worst in the flat deck is 2.63 mA at fast_hot since the cascode current fell to 2 I0 (2.72 mA before).
      - The ac runs (supply current) at every corner and crossing.
    * - S4
      - The compensation capacitor takes most of the area row.
      - Degrades the area stretch row.
      - Cc is 4.41 pF in 16 units of 13.5 um, 8651 um2 as a cap_array, after extraction asked for more than the 2.67 pF of the sizing. The area row is missed by Cc alone.
-     - The area stretch row in the sign-off: 80462 um2 for the whole amplifier.
+     - The area stretch row in the sign-off: 78421 um2 for the whole amplifier.
    * - P1
      - A bisection of the pulse amplitude can report a range past the true end when the gain error exceeds 1 %, returns and grows again.
      - Blocks the linear range row.
@@ -92,7 +92,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - T1
      - The signed amplifier oscillates with a SiPM at its input: with Rq/N of 3 kOhm the loop of 1d46c1a crosses at 864 MHz with -51 degrees, and a 0.3 fC kick grows into a sustained 566 MHz oscillation.
      - The block does not work on its detector.
-     - The locked row ``sipm_phase_margin`` (45 degrees over the SiPM family at every corner) with the ``loop_sipm`` bench, and the compensation mended with an NMOS gate capacitor of 0.88 pF at IN, Cf of 12.5 fF, Rz of 2.5 kOhm and a driver of 5 units (``doc/sipm_tia_design.rst``). The extracted amplifier gives 55.7 to 77.0 degrees over the family at tt, slow and fast.
+     - The locked row ``sipm_phase_margin`` (45 degrees over the SiPM family at every corner) with the ``loop_sipm`` bench, and the compensation mended with an NMOS gate capacitor of 0.88 pF at IN, Cf of 12.5 fF and Rz of 2.6 kOhm, with 2 I0 in the cascodes and a driver of 7 units for the step bench at the crossings (``doc/sipm_tia_design.rst``). The extracted amplifier gives 53.6 to 75.3 degrees over the family at tt, slow and fast (``doc/sipm_tia.rst``).
      - ``loop_sipm`` and the project's ``sipm_pulse`` bench (row ``sipm_ringing``, 30 fC through the equivalent circuit) in the sign-off at every corner, the SiPM loop and transient runs of the transistor-level check at every corner and crossing, and ``loop_sipm`` on the extracted amplifier at the four crossings (``doc/sipm_tia_crossings.rst``).
    * - U1
      - The input capacitor as first proposed, one gate of 6.5 x 10 um, has 350 to 550 Ohm of channel resistance in the kit's non-quasi-static model, which the quasi-static model of every bench leaves out. Only 0.53 to 0.64 pF remain at 500 MHz, and the reviewer's model lost 7 to 10 % of bandwidth.
@@ -102,7 +102,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - U2
      - Wiring resistance between the follower and the feedback network costs margin with a SiPM. In the reviewer's model 170 Ohm costs the 10 kOhm member 11 degrees, which would leave about 48 degrees at the locked corners.
      - Degrades margin, and may block the row at a crossing.
-     - None in the layout. The extracted amplifier (sign-off probe) gives 2.2 to 2.8 degrees less than the flat deck (choke probe) for the worst member at tt, slow and fast, and keeps 55.7 degrees at least, so Rf, Cf and Cc still hang on the output track as before. The flat deck's attempt with 50 to 200 Ohm in the output (``doc/sipm_tia_design.rst``) shows the size of the effect.
+     - None in the layout. The extracted amplifier (sign-off probe) gives 2.9 to 3.6 degrees less than the flat deck (choke probe) for the worst member at tt, slow and fast, and keeps 53.6 degrees at least, so Rf, Cf and Cc still hang on the output track as before. The flat deck's attempt with 50 to 200 Ohm in the output (``doc/sipm_tia_design.rst``) shows the size of the effect.
      - ``loop_sipm`` on the extracted amplifier in the sign-off and at the four crossings.
    * - U3
      - A lightly damped local pole pair near 700 MHz (Q near 3 in the reviewer's model) shows at FB only as a loop gain of about 0.5 above the crossover for the worst member, 6 dB from a second unity crossing that the loop bench would refuse.
@@ -112,17 +112,17 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - U4
      - The ``sipm_ringing`` row's 1 % after 50 ns is nearly used up by the detector itself at 10 kOhm: the cells recover with 10.8 ns, and an ideal amplifier of 200 to 230 MHz leaves 0.94 to 1.00 %. A ring that dies within 50 ns is not seen.
      - Blocks the project's own row on a legal design.
-     - The row is kept over the whole family as built, since it gates the sign-off on a transient with the equivalent circuit, where the loop bench cannot see an unstable core. The extracted amplifier leaves 0.44 to 0.79 % at 10 kOhm and under 0.01 % at 1 and 3 kOhm. Rings that die out early are judged by the margin row.
-     - The ``sipm_pulse`` bench in the sign-off, and ``tests/test_ringing.py`` and ``tests/test_sipm_benches.py``, whose ideal stage gives 0.60 % at 10 kOhm and 0.02 pF.
+     - The row is kept over the whole family as built, since it gates the sign-off on a transient with the equivalent circuit, where the loop bench cannot see an unstable core. The extracted amplifier leaves 0.46 to 0.85 % at 10 kOhm and under 0.015 % at 1 and 3 kOhm. Rings that die out early are judged by the margin row.
+     - The ``sipm_pulse`` bench in the sign-off, and ``tests/test_ringing.py`` and ``tests/test_sipm_benches.py``, whose ideal stage gives about 0.6 % at 10 kOhm and 0.02 pF.
    * - U5
      - Large steps and their returns: at slow a 90 uA step drives the output past the range, the driver leaves saturation, and the return can overshoot. Recovery from a large charge with a SiPM at IN is not run.
      - Degrades margin.
-     - The step bench reports both edges of every step size, and the worst edge is the return from 90 uA: 8.94 % at slow, 5.39 % at tt and 6.45 % (the step) at fast on the extracted amplifier, against 5.4, 3.6 and 6.3 % before the change. A SiPM charge of 300 fC or 1 pC was not run.
+     - The step bench reports both edges of every step size. With the first three changes of the compensation the return from 90 uA overshot 8.9 % at slow and 12.1 % at the ss_low_passives crossing, so the cascode current fell to 2 I0 and the driver grew to 7 units. The worst edges are now 5.1 % at tt and 8.1 % at fast (the 90 uA step) and 7.1 % at slow (its return), against 3.6, 6.3 and 5.4 % before the change. A SiPM charge of 300 fC or 1 pC was not run.
      - The step bench in the sign-off at tt, slow and fast and at the four crossings (``doc/sipm_tia_crossings.rst``).
    * - U6
      - The bandwidth margin at slow and at the cold and high-passive crossings is small, and coupling from OUT to IN adds to the 12.5 fF of Cf (1.6 to 2.4 MHz per fF in the reviewer's model).
      - Degrades margin.
-     - The input capacitor sits at the left end of the upper shelf, which shortens the fold nodes. The extracted amplifier has 4.3 fF of wiring capacitance from OUT to IN and 215.3 MHz at slow.
+     - The input capacitor sits at the left end of the upper shelf, which shortens the fold nodes. The extracted amplifier has 4.3 fF of wiring capacitance from OUT to IN and 212.7 MHz at slow.
      - The ac bench in the sign-off and at the four crossings.
    * - U7
      - Loads above 1 pF: in the reviewer's model 2 pF costs 2.6 degrees and 3 pF makes the loop gain cross unity twice. Detectors outside the family cost at most 3.5 degrees (Rq/N of 100 kOhm).

@@ -6,7 +6,7 @@ The amplifier is drawn by ``huiprimitives/blocks/sipm_tia_layout.py`` from the s
 Floorplan
 ---------
 
-IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input pair is the leftmost part of the upper shelf, so the input track runs 2.1 um inside the core. Rf and Cf sit below the channel to the left of the core. The input capacitor (an NMOS gate on IN) is the leftmost part of the lower shelf, under the pair, so that it hangs on the input track where the track enters the core. The compensation capacitor and Rz follow it in the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows these in the upper shelf. The fold mirror follows Rz in the lower shelf, so the fold nodes run 104 um in the channel. The bias core, the VREF resistors and filter and most bias-line capacitors are at the right end.
+IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input capacitor (the NMOS gate on IN) and the input pair are the two leftmost parts of the upper shelf, so the input track runs 37 um inside the core. Rf and Cf sit below the channel to the left of the core. The compensation capacitor and Rz are the leftmost parts of the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows these in the upper shelf. The fold mirror follows Rz in the lower shelf, so the fold nodes run 68 um in the channel. With the input capacitor at the left end of the lower shelf instead, they ran 141 um, and the extracted amplifier lost 3 degrees of margin with a SiPM and 3.5 MHz of bandwidth at slow (``sipm_tia_design.rst``). The bias core, the VREF resistors and filter and most bias-line capacitors are at the right end.
 
 .. list-table:: Shelves from left to right
    :header-rows: 1
@@ -14,11 +14,11 @@ IN and OUT leave the top cell at its left end, on the two channel tracks that ru
    * - Shelf
      - Parts
    * - upper
-     - pair, cascode_a, cascode_b, loads, driver, follower, line_out, decap_o, bias_n, bias_wide, start_pull, start_sense, start_kick
+     - decap_in, pair, cascode_a, cascode_b, loads, driver, follower, line_out, decap_o, bias_n, bias_wide, start_pull, start_sense, start_kick
    * - lower
-     - decap_in, cc, rz, line_fold, decap_p, line_n, casc_bias, decap_c, rref, rflt, rb, decap_r, bias_p
+     - cc, rz, line_fold, decap_p, line_n, casc_bias, decap_c, rref, rflt, rb, decap_r, bias_p
 
-The plan places the follower next to the output pin. Here it is the sixth part of the upper shelf, 119 um from the left end where OUT is labelled, because the pair must stay next to IN and the mirror load and the driver next to Rz and Cc, and the output runs to it on channel track 2. The wiring of that track lies inside the loop, ahead of the feedback network and the load.
+The plan places the follower next to the output pin. Here it is the seventh part of the upper shelf, 149 um from the left end where OUT is labelled, because the pair must stay next to IN and the mirror load and the driver next to Rz and Cc, and the output runs to it on channel track 2. The wiring of that track lies inside the loop, ahead of the feedback network and the load.
 
 Upper parts are placed as drawn, with their source rail and tracks next to the channel. Lower parts are mirrored about the x axis for the same reason. Parts in a shelf are 2 um apart or more, which keeps the n-wells of PMOS parts on different nets apart.
 

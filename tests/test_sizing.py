@@ -85,11 +85,11 @@ def test_bias_current_without_root_fails(weak):
 def test_branch_currents_follow_the_unit_counts():
     found = sipm_tia.currents(1e-6)
     assert found["tail"] == pytest.approx(20e-6)
-    assert found["fold"] == pytest.approx(13e-6)
-    assert found["cascode"] == pytest.approx(3e-6)
+    assert found["fold"] == pytest.approx(12e-6)
+    assert found["cascode"] == pytest.approx(2e-6)
     assert found["gain"] == pytest.approx(10e-6)
     assert found["pull_up"] == pytest.approx(18e-6)
-    assert found["supply"] == pytest.approx(61e-6)
+    assert found["supply"] == pytest.approx(59e-6)
 
 
 @pytest.mark.parametrize("fold_units, passes", [(20, False), (21, True), (19, False)])

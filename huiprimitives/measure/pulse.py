@@ -244,6 +244,19 @@ def post(label, data, measure, report):
     return 0
 
 
+def deck_or_post(argv, command, description, bench, data, deck, measure, report):
+    """The command line of a bench without deck options: print its deck, or measure a run of it."""
+    parser = argparse.ArgumentParser(prog=command, description=description)
+    actions = parser.add_subparsers(dest="action")
+    actions.add_parser("deck", help="print the ngspice deck")
+    args = parser.parse_args(argv)
+
+    if args.action == "deck":
+        sys.stdout.write(deck())
+        return 0
+    return post(bench, data, measure, report)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND, description="linear range from the settled gain of each step of a current staircase")
     actions = parser.add_subparsers(dest="action")

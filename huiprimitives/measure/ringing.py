@@ -1,4 +1,3 @@
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -6,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .loop import sipm_lines
-from .pulse import MeasureError, post, read_columns, wrdata
+from .pulse import MeasureError, deck_or_post, read_columns, wrdata
 
 COMMAND = "python -m huiprimitives.measure.ringing"
 DATA = "sipm_pulse.txt"
@@ -132,15 +131,7 @@ def deck():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="ringing of OUT after a charge from a SiPM equivalent circuit")
-    actions = parser.add_subparsers(dest="action")
-    actions.add_parser("deck", help="print the ngspice deck")
-    args = parser.parse_args(argv)
-
-    if args.action == "deck":
-        sys.stdout.write(deck())
-        return 0
-    return post("sipm_pulse", DATA, measure, report)
+    return deck_or_post(argv, COMMAND, "ringing of OUT after a charge from a SiPM equivalent circuit", "sipm_pulse", DATA, deck, measure, report)
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
-import argparse
 import sys
 from dataclasses import dataclass
 
 import numpy as np
 
-from .pulse import MeasureError, plateaus, post, read_columns, staircase_lines
+from .pulse import MeasureError, deck_or_post, plateaus, read_columns, staircase_lines
 
 COMMAND = "python -m huiprimitives.measure.step"
 DATA = "step.txt"
@@ -118,15 +117,7 @@ def deck():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="worst overshoot over the edges of current steps of several sizes")
-    actions = parser.add_subparsers(dest="action")
-    actions.add_parser("deck", help="print the ngspice deck")
-    args = parser.parse_args(argv)
-
-    if args.action == "deck":
-        sys.stdout.write(deck())
-        return 0
-    return post("step", DATA, measure, report)
+    return deck_or_post(argv, COMMAND, "worst overshoot over the edges of current steps of several sizes", "step", DATA, deck, measure, report)
 
 
 if __name__ == "__main__":

@@ -148,13 +148,13 @@ units = 12
 w = 4
 l = 1
 fingers = 2
-units = 26
+units = 24
 
 [sizes.fold_b]
 w = 4
 l = 1
 fingers = 2
-units = 26
+units = 24
 
 [sizes.casc_a]
 w = 5
@@ -172,19 +172,19 @@ units = 8
 w = 2
 l = 1
 fingers = 2
-units = 3
+units = 2
 
 [sizes.load_b]
 w = 2
 l = 1
 fingers = 2
-units = 3
+units = 2
 
 [sizes.driver]
 w = 3.25
 l = 0.13
 fingers = 2
-units = 5
+units = 7
 
 [sizes.gain_load]
 w = 4
@@ -221,7 +221,7 @@ units = 1
 
 [sizes.rz]
 w = 1
-l = 9.5
+l = 10.0
 units = 1
 
 [sizes.cc]
