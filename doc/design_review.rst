@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 was reviewed once more, by a reviewer who had no part in it and was given only the requirements, the plan and the proposed change, by reading, hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor. That review gave U1 to U7. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
+Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, a separate session that took no part in the design and was given only the requirements, the plan and the proposed change. It worked by reading, hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
 
 The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``.
 
@@ -95,17 +95,17 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - The locked row ``sipm_phase_margin`` (45 degrees over the SiPM family at every corner) with the ``loop_sipm`` bench, and the compensation mended with an NMOS gate capacitor of 0.88 pF at IN, Cf of 12.5 fF and Rz of 2.6 kOhm, with 2 I0 in the cascodes and a driver of 7 units for the step bench at the crossings (``doc/sipm_tia_design.rst``). The extracted amplifier gives 53.6 to 75.3 degrees over the family at tt, slow and fast (``doc/sipm_tia.rst``).
      - ``loop_sipm`` and the project's ``sipm_pulse`` bench (row ``sipm_ringing``, 30 fC through the equivalent circuit) in the sign-off at every corner, the SiPM loop and transient runs of the transistor-level check at every corner and crossing, and ``loop_sipm`` on the extracted amplifier at the four crossings (``doc/sipm_tia_crossings.rst``).
    * - U1
-     - The input capacitor as first proposed, one gate of 6.5 x 10 um, has 350 to 550 Ohm of channel resistance in the kit's non-quasi-static model, which the quasi-static model of every bench leaves out. Only 0.53 to 0.64 pF remain at 500 MHz, and the reviewer's model lost 7 to 10 % of bandwidth.
+     - The input capacitor as first proposed, one gate of 6.5 x 10 um, has 350 to 550 Ohm of channel resistance in the kit's non-quasi-static model, which the quasi-static model of every bench leaves out. Only 0.53 to 0.64 pF remain at 500 MHz, and the review's model lost 7 to 10 % of bandwidth.
      - Degrades margin, and the bandwidth row may fail in silicon while every simulation passes.
-     - The gate is drawn as four units of two 4.4 um fingers 2 um long (0.88 pF), for which the reviewer's runs gave 45 to 60 Ohm.
-     - The reviewer's one-device runs of the kit's non-quasi-static model. No run of the project repeats them, and no bench uses that model.
+     - The gate is drawn as four units of two 4.4 um fingers 2 um long (0.88 pF), for which the review's runs gave 45 to 60 Ohm.
+     - The review's one-device runs of the kit's non-quasi-static model. No run of the project repeats them, and no bench uses that model.
    * - U2
-     - Wiring resistance between the follower and the feedback network costs margin with a SiPM. In the reviewer's model 170 Ohm costs the 10 kOhm member 11 degrees, which would leave about 48 degrees at the locked corners.
+     - Wiring resistance between the follower and the feedback network costs margin with a SiPM. In the review's model 170 Ohm costs the 10 kOhm member 11 degrees, which would leave about 48 degrees at the locked corners.
      - Degrades margin, and may block the row at a crossing.
      - None in the layout. The extracted amplifier (sign-off probe) gives 2.9 to 3.6 degrees less than the flat deck (choke probe) for the worst member at tt, slow and fast, and keeps 53.6 degrees at least, so Rf, Cf and Cc still hang on the output track as before. The flat deck's attempt with 50 to 200 Ohm in the output (``doc/sipm_tia_design.rst``) shows the size of the effect.
      - ``loop_sipm`` on the extracted amplifier in the sign-off and at the four crossings.
    * - U3
-     - A lightly damped local pole pair near 700 MHz (Q near 3 in the reviewer's model) shows at FB only as a loop gain of about 0.5 above the crossover for the worst member, 6 dB from a second unity crossing that the loop bench would refuse.
+     - A lightly damped local pole pair near 700 MHz (Q near 3 in the review's model) shows at FB only as a loop gain of about 0.5 above the crossover for the worst member, 6 dB from a second unity crossing that the loop bench would refuse.
      - Degrades margin.
      - No gain-margin figure or row was added. The loop post script fails on more than one unity crossing, so a hump that reaches unity fails the row and cannot pass it, and the ``sipm_pulse`` transient would show a ringing local loop. On the flat deck of a candidate with the same Rz and 0.4 % more gate area, the largest loop gain above the crossover was 0.48 (exploratory runs, not kept).
      - ``loop_sipm`` and ``sipm_pulse`` in the sign-off. A gain-margin figure in the loop post script does not exist yet.
@@ -120,12 +120,12 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - The step bench reports both edges of every step size. With the first three changes of the compensation the return from 90 uA overshot 8.9 % at slow and 12.1 % at the ss_low_passives crossing, so the cascode current fell to 2 I0 and the driver grew to 7 units. The worst edges are now 5.1 % at tt and 8.1 % at fast (the 90 uA step) and 7.1 % at slow (its return), against 3.6, 6.3 and 5.4 % before the change. A SiPM charge of 300 fC or 1 pC was not run.
      - The step bench in the sign-off at tt, slow and fast and at the four crossings (``doc/sipm_tia_crossings.rst``).
    * - U6
-     - The bandwidth margin at slow and at the cold and high-passive crossings is small, and coupling from OUT to IN adds to the 12.5 fF of Cf (1.6 to 2.4 MHz per fF in the reviewer's model).
+     - The bandwidth margin at slow and at the cold and high-passive crossings is small, and coupling from OUT to IN adds to the 12.5 fF of Cf (1.6 to 2.4 MHz per fF in the review's model).
      - Degrades margin.
      - The input capacitor sits at the left end of the upper shelf, which shortens the fold nodes. The extracted amplifier has 4.3 fF of wiring capacitance from OUT to IN and 212.7 MHz at slow.
      - The ac bench in the sign-off and at the four crossings.
    * - U7
-     - Loads above 1 pF: in the reviewer's model 2 pF costs 2.6 degrees and 3 pF makes the loop gain cross unity twice. Detectors outside the family cost at most 3.5 degrees (Rq/N of 100 kOhm).
+     - Loads above 1 pF: in the review's model 2 pF costs 2.6 degrees and 3 pF makes the loop gain cross unity twice. Detectors outside the family cost at most 3.5 degrees (Rq/N of 100 kOhm).
      - Note.
      - The datasheet gives 1 pF as the load for which the margin is shown. Larger loads were not run.
      - None. ``loop_sipm`` with 2 pF has not been run.

@@ -1,6 +1,6 @@
 # huiprimitives
 
-Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), drawn whole from primitive cells and signed off on its extraction (`doc/sipm_tia.rst`, `doc/sipm_tia_layout.rst`).
+Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), drawn whole from primitive cells and signed off on its extraction, with the 1 pF detector of the specification and with a SiPM equivalent circuit at its input (`doc/sipm_tia.rst`, `doc/sipm_tia_layout.rst`).
 
 ## Set-up
 
