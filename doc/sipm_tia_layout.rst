@@ -6,7 +6,7 @@ The amplifier is drawn by ``huiprimitives/blocks/sipm_tia_layout.py`` from the s
 Floorplan
 ---------
 
-IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input capacitor (the NMOS gate on IN) and the input pair are the two leftmost parts of the upper shelf, so the input track runs 37 um inside the core. Rf and Cf sit below the channel to the left of the core. The compensation capacitor and Rz are the leftmost parts of the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows these in the upper shelf. The fold mirror follows Rz in the lower shelf, so the fold nodes run 68 um in the channel. With the input capacitor at the left end of the lower shelf instead, they ran 141 um, and the extracted amplifier lost 3 degrees of margin with a SiPM and 3.5 MHz of bandwidth at slow (``sipm_tia_design.rst``). The bias core, the VREF resistors and filter and most bias-line capacitors are at the right end.
+IN and OUT leave the top cell at its left end, on the two channel tracks that run into the core. The input capacitor (the NMOS gate on IN) and the input pair are the two leftmost parts of the upper shelf, so the input track runs 37 um inside the core. Rf and Cf sit below the channel to the left of the core. The compensation capacitor and Rz are the leftmost parts of the lower shelf, under the pair, the cascodes, the mirror load and the driver, and the follower with the pull-up row follows these in the upper shelf. The fold mirror follows Rz in the lower shelf, so the fold nodes run 68 um in the channel. With the input capacitor at the left end of the lower shelf instead, they ran 141 um, and the extracted amplifier of an earlier sizing lost 3.1 degrees of margin with a SiPM and 3.6 MHz of bandwidth at slow (``sipm_tia_design.rst``). The bias core, the VREF resistors and filter and most bias-line capacitors are at the right end.
 
 .. list-table:: Shelves from left to right
    :header-rows: 1
