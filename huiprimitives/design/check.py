@@ -499,17 +499,15 @@ def step_lines(amplitude):
 
 
 def ringing_lines(member):
-    start, edge, top = (f"{seconds * 1e9:g}n" for seconds in (ringing.START_S, ringing.EDGE_S, ringing.TOP_S))
-    step, stop = f"{ringing.MAX_STEP_S * 1e9:g}n", f"{ringing.STOP_S * 1e9:g}n"
     return [
         "xamp in out vdd 0 sipm_tia_flat",
         "vdd vdd 0 {vsupply}",
         *sipm_lines(member),
-        f"isipm 0 cell pulse(0 {ringing.CURRENT_A * 1e6:g}u {start} {edge} {edge} {top} 1)",
+        ringing.charge_source(),
         f"cload out 0 {LOAD}",
         ".option reltol=1e-4 klu",
         ".control",
-        f"tran {step} {stop} 0 {step}",
+        ringing.transient(),
         *wrdata("ringing.txt", *ringing.COLUMNS[1:]),
         ".endc",
     ]
