@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, a separate session that took no part in the design and was given only the requirements, the plan and the proposed change. It worked by reading, hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
+Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, made apart from the design with only the requirements, the plan and the proposed change (the proposal's flat-deck figures included). It used hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
 
 The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``.
 
