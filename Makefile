@@ -22,6 +22,7 @@ $(STAMP): pyproject.toml
 views: $(STAMP)
 	rm -rf $(NETLIST) $(GDS)
 	$(PYTHON) -m huiprimitives.build --netlist $(NETLIST) --gds $(GDS)
+	$(PYTHON) -m huiprimitives.cells --check signoff/sipm_tia.toml
 
 update-views: views
 	mkdir -p views/netlist

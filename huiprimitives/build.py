@@ -11,14 +11,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m huiprimitives.build", description="write the netlist and GDS of each cell")
     parser.add_argument("--netlist", required=True, help="folder for CELL.spice")
     parser.add_argument("--gds", required=True, help="folder for CELL.gds")
-    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("cells", nargs="*", help="library cells to build (default: all, and the amplifier and its core)")
     args = parser.parse_args(argv)
 
     for cell in by_name(args.cells):
         netlist, gds = cell.write(args.netlist, args.gds)
         print(f"{cell.name}: {netlist} {gds}")
 
-    # the amplifier and its three cells
+    # the amplifier and its core
     if not args.cells:
         for name, text in sipm_tia.netlists().items():
             path = Path(args.netlist) / f"{name}.spice"

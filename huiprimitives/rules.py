@@ -32,8 +32,8 @@ def device(name, value, allowed):
 
 
 def length(name, value, minimum, maximum=None):
-    if not isinstance(value, (int, float)) or isinstance(value, bool):
-        raise ParameterError(name, value, f"a number in um, at least {minimum} um")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+        raise ParameterError(name, value, f"a finite number in um, at least {minimum} um")
     if value < minimum - 1e-9 or (maximum is not None and value > maximum + 1e-9):
         top = f" and at most {maximum} um" if maximum is not None else ""
         raise ParameterError(name, value, f"at least {minimum} um{top}, on the 5 nm grid")

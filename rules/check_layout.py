@@ -4,13 +4,13 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from huiprimitives.base import read_metadata
-from huiprimitives.cells import FIRST_CELLS
+from huiprimitives.cells import library
 
 from . import composed, lu_b, wide_space
 from .common import CheckError, read_gds, worst
 
-# the amplifier and the cells it is built of, besides the first primitives
-AMPLIFIER_CELLS = ("sipm_tia", "sipm_tia_core", "sipm_tia_rf", "sipm_tia_cf")
+# the composed cells of the amplifier, besides the library's primitives
+AMPLIFIER_CELLS = ("sipm_tia", "sipm_tia_core")
 
 CHECKS = (
     ("guard rings and dummies", "guard_rings"),
@@ -60,14 +60,14 @@ def checked(job):
 
 
 def default_cells():
-    return [cell.name for cell in FIRST_CELLS] + list(AMPLIFIER_CELLS)
+    return [cell.name for cell in library()] + list(AMPLIFIER_CELLS)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m rules.check_layout", description="own layout checks of the built cells")
     parser.add_argument("--gds", default="build/gds", help="folder of CELL.gds")
     parser.add_argument("--reports", default="build/checks", help="folder for the reports")
-    parser.add_argument("cells", nargs="*", help="cells to check (default: every cell in huiprimitives/cells.py and the amplifier's cells)")
+    parser.add_argument("cells", nargs="*", help="cells to check (default: every library cell and the amplifier and its core)")
     parser.add_argument("--jobs", type=int, default=4, help="cells checked at once")
     args = parser.parse_args(argv)
 

@@ -109,10 +109,10 @@ def test_spice_numbers(text, value):
 
 def test_main_fails_on_a_missing_cell_file(tmp_path, capsys):
     report = tmp_path / "symmetry.txt"
-    assert couplings.main(["--extracted", str(tmp_path), "--report", str(report), "tia_input_pair"]) == 1
+    assert couplings.main(["--extracted", str(tmp_path), "--report", str(report), "sipm_tia_pair"]) == 1
     assert "symmetry can't be measured" in report.read_text()
-    assert "1 cells fail: tia_input_pair" in capsys.readouterr().out
+    assert "1 cells fail: sipm_tia_pair" in capsys.readouterr().out
 
 
 def test_main_refuses_an_unknown_cell(tmp_path):
-    assert couplings.main(["--extracted", str(tmp_path), "tia_rf"]) == 1
+    assert couplings.main(["--extracted", str(tmp_path), "sipm_tia_rf"]) == 1

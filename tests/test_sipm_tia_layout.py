@@ -106,9 +106,9 @@ def test_composed_cells_list_their_parts(built):
     assert read_metadata(top.cell)["parts"] == ["sipm_tia_cf", "sipm_tia_core", "sipm_tia_rf"]
 
 
-def test_write_gds_gives_the_four_cells(tmp_path):
+def test_write_gds_gives_the_two_composed_cells(tmp_path):
     paths = sipm_tia_layout.write_gds(tmp_path)
-    assert sorted(path.name for path in paths) == ["sipm_tia.gds", "sipm_tia_cf.gds", "sipm_tia_core.gds", "sipm_tia_rf.gds"]
+    assert sorted(path.name for path in paths) == ["sipm_tia.gds", "sipm_tia_core.gds"]
     for path in paths:
         layout = db.Layout()
         layout.read(str(path))

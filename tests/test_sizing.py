@@ -37,9 +37,11 @@ def test_rppd_and_cmim_by_hand():
 
 
 def test_array_areas_are_the_drawn_cells():
-    # the first cells tia_cf and tia_rf, whose areas the sign-off reports as 332.33 and 249.08 um2
-    assert sipm_tia.cap_array_area(dict(w=2.53, l=2.53, units=4)) == pytest.approx(332.33, abs=0.01)
-    assert sipm_tia.resistor_array_area(dict(w=1.0, l=20.745, units=2, series=2)) == pytest.approx(249.08, abs=0.01)
+    # the library cells sipm_tia_cf, sipm_tia_rf and sipm_tia_cc, whose areas the sign-off reports
+    # as 214.62, 233.40 and 8650.86 um2
+    assert sipm_tia.cap_array_area(SIZES["cf"]) == pytest.approx(214.62, abs=0.01)
+    assert sipm_tia.resistor_array_area(SIZES["rf"]) == pytest.approx(233.40, abs=0.01)
+    assert sipm_tia.cap_array_area(SIZES["cc"]) == pytest.approx(8650.86, abs=0.01)
 
 
 @pytest.mark.parametrize("units, shape", [(16, (4, 4)), (4, (2, 2)), (6, (2, 3)), (7, (1, 7)), (1, (1, 1))])

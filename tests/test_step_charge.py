@@ -60,4 +60,4 @@ def test_main_fails_without_the_extracted_pair(tmp_path):
 
 
 def test_main_refuses_a_cell_that_is_no_pair(tmp_path):
-    assert step_charge.main(["--extracted", str(tmp_path), "tia_tail_mirror"]) == 1
+    assert step_charge.main(["--extracted", str(tmp_path), "sipm_tia_loads"]) == 1

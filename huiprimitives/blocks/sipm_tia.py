@@ -89,6 +89,11 @@ def core_parts():
 
 RF = resistor("rf", "rf")
 CF = capacitor("cf", "cf", 1, 1)
+
+
+def feedback_parts():
+    """Primitive, instance name and connections of the feedback cells in the top cell."""
+    return [(RF, "rf", dict(p="out", n="in", body="vss")), (CF, "cf", dict(top="in", bottom="out", vss="vss"))]
 PORTS = {"in": "IN", "fb_out": "FB", "vdd": "VDD", "vss": "VSS"}
 
 
@@ -124,18 +129,24 @@ def top_module():
     signals = {net: module.add(h.Port(name=net.upper())) for net in ("in", "out", "vdd", "vss")}
     core = core_module()
     module.add(core(IN=signals["in"], FB=signals["out"], VDD=signals["vdd"], VSS=signals["vss"]), name="core")
-    instantiate(module, [(RF, "rf", dict(p="out", n="in", body="vss")), (CF, "cf", dict(top="in", bottom="out", vss="vss"))], signals)
+    instantiate(module, feedback_parts(), signals)
     return module
 
 
 CELLS = {
     "sipm_tia": top_module,
     "sipm_tia_core": core_module,
-    "sipm_tia_rf": RF.module,
-    "sipm_tia_cf": CF.module,
 }
 
 
+def primitives():
+    """Every primitive cell that the amplifier places, once each, in the order of its parts."""
+    found = {}
+    for primitive, _, _ in core_parts() + feedback_parts():
+        found.setdefault(primitive.name, primitive)
+    return list(found.values())
+
+
 def netlists():
-    """Cell name and schematic text of the amplifier and the three cells it is built of."""
+    """Cell name and schematic text of the amplifier and its core; the primitives write their own."""
     return {name: spice(build(), SOURCE) for name, build in CELLS.items()}

@@ -178,10 +178,10 @@ class Block:
         for port, net in part.connections.items():
             if net in self.special or (part.name, port) in self.special:
                 continue
-            layer, box = part.pins[port]
-            x1, y1, x2, y2 = box
             if port == part.primitive.ring_net():
                 continue
+            layer, box = part.pins[port]
+            x1, y1, x2, y2 = box
             if (part.name, port) in self.sense:
                 net = SENSE
             if port == "s" and net == ring_net:
@@ -514,7 +514,8 @@ def core_layout(layout):
 def top_layout(layout, core, block, rails):
     canvas = Canvas("sipm_tia", layout)
     canvas.cell.insert(db.CellInstArray(core.cell.cell_index(), db.Trans()))
-    parts_spec = [(sipm_tia.CF, "cf", dict(top="in", bottom="out", vss="vss")), (sipm_tia.RF, "rf", dict(p="out", n="in", body="vss"))]
+    # cf nearest the core
+    parts_spec = sipm_tia.feedback_parts()[::-1]
     cells = draw_parts(layout, parts_spec)
     parts = [Part(primitive, name, connections, cells[primitive.name], lower=True) for primitive, name, connections in parts_spec]
 
@@ -564,14 +565,14 @@ def top_layout(layout, core, block, rails):
 
 
 def write_gds(gds_dir):
-    """Write the amplifier and its three cells, each with the primitive cells it places."""
+    """Write the amplifier and its core, each with the primitive cells it places; the primitives are written alone by the library."""
     layout = new_layout()
     core, block, rails = core_layout(layout)
     top, cells = top_layout(layout, core, block, rails)
     folder = Path(gds_dir)
     folder.mkdir(parents=True, exist_ok=True)
     paths = []
-    for cell in (top.cell, core.cell, cells["sipm_tia_rf"], cells["sipm_tia_cf"]):
+    for cell in (top.cell, core.cell):
         paths.append(folder / f"{cell.name}.gds")
         cell.write(str(paths[-1]))
     return paths

@@ -4,7 +4,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cells import FIRST_CELLS
+from ..cells import library
 from ..diff_pair import DiffPair
 from ..mirror import Mirror
 
@@ -159,10 +159,10 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted", help="folder of CELL.spice from signoff extract")
     parser.add_argument("--report", default="build/checks/symmetry.txt")
     parser.add_argument("--list", action="store_true", help="print the names of the pair and mirror cells and stop")
-    parser.add_argument("cells", nargs="*", help="cells to measure (default: every pair and mirror in huiprimitives/cells.py)")
+    parser.add_argument("cells", nargs="*", help="cells to measure (default: every pair and mirror of the library)")
     args = parser.parse_args(argv)
 
-    known = {cell.name: cell for cell in FIRST_CELLS if isinstance(cell, (DiffPair, Mirror))}
+    known = {cell.name: cell for cell in library() if isinstance(cell, (DiffPair, Mirror))}
     if args.list:
         print(" ".join(known))
         return 0

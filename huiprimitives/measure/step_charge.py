@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from .. import spice
-from ..cells import FIRST_CELLS
+from ..cells import library
 from ..diff_pair import DiffPair
 from ..kit import pdk_root
 from .couplings import CouplingError, read_couplings, write_report
@@ -95,10 +95,10 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--run", default="build/runs/step_charge", help="run folder for ngspice")
     parser.add_argument("--report", default="build/checks/step_charge.txt")
-    parser.add_argument("cell", nargs="?", default="tia_input_pair")
+    parser.add_argument("cell", nargs="?", default="sipm_tia_pair")
     args = parser.parse_args(argv)
 
-    pairs = {cell.name: cell for cell in FIRST_CELLS if isinstance(cell, DiffPair)}
+    pairs = {cell.name: cell for cell in library() if isinstance(cell, DiffPair)}
     if args.cell not in pairs:
         print(f"step charge: no pair cell {args.cell}; known: {', '.join(pairs)}", file=sys.stderr)
         return 1

@@ -11,7 +11,7 @@ make        # builds the virtual environment, every view from source, runs the o
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the pair and mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizing (`design/sipm_tia.toml`), `make design-check` runs the transistor-level check of the sized amplifier at every corner and crossing (about 7 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, fails when the library list of `signoff/sipm_tia.toml` differs from the primitive cells that `sipm_tia` places, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the amplifier's input pair and its mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizing (`design/sipm_tia.toml`), `make design-check` runs the transistor-level check of the sized amplifier at every corner and crossing (about 7 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -31,7 +31,7 @@ The packages named in the specification were all served from PyPI at the pinned 
 
 | Path | Contents |
 |---|---|
-| `huiprimitives/` | the primitives, the cell list (`cells.py`), and the build (`python -m huiprimitives.build`) |
+| `huiprimitives/` | the primitives, the library's cells taken from the blocks that place them (`cells.py`), and the build (`python -m huiprimitives.build`) |
 | `huiprimitives/blocks/` | blocks assembled from primitive cells: the schematic (`sipm_tia.py`) and the layout (`sipm_tia_layout.py`) of sipm_tia |
 | `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot, the loop gain and the ringing after a SiPM charge of the benches |
 | `benches/sipm_tia/` | the ngspice testbenches of the specification's rows, run by the sign-off |
