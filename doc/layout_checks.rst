@@ -1,11 +1,13 @@
 Layout checks
 =============
 
-Three checks of the project's own run on every built cell after the views are made. They cover what the kit's DRC deck does not judge, the guard rings and dummies that every primitive must carry, and two of the kit's rules measured a second time by the project's own code: latch-up rule LU.b and the wide-metal spacing rules. ``make check-layout`` runs all three on each cell listed in ``huiprimitives/cells.py`` and on the four cells of the amplifier, prints one line for each finding and one verdict line for each check, writes the same lines to ``build/checks/CELL.txt`` and fails when any cell fails. ``make`` runs it between ``make views`` and the sign-off.
+Three checks of the project's own run on every built cell after the views are made. They cover what the kit's DRC deck does not judge, the guard rings and dummies that every primitive must carry, and two of the kit's rules measured a second time by the project's own code: latch-up rule LU.b and the wide-metal spacing rules. ``make check-layout`` runs all three on each library cell (the primitives that ``sipm_tia`` places, from ``huiprimitives/cells.py``) and on the amplifier and its core, prints one line for each finding and one verdict line for each check, writes the same lines to ``build/checks/CELL.txt`` and fails when any cell fails. ``make`` runs it between ``make views`` and the sign-off.
 
-Every finding names the cell, the rule and the place, as the centre of the marker in the cell's own um. This line is one of the 25 that the input pair gave with the planted fault ``tests/faults/drop_guard_ring.patch`` applied, in a run of ``python -m rules.check_layout tia_input_pair`` on a patched copy::
+Every finding names the cell, the rule and the place, as the centre of the marker in the cell's own um. This line is one of the 57 guard-ring findings that the amplifier's input pair gave with the planted fault ``tests/faults/drop_guard_ring.patch`` applied, in a run of ``make views`` and ``make check-layout`` on a patched copy of commit cd23c86::
 
-   tia_input_pair: GR.b guard ring missing: PMOS gate outside a closed ntap ring at (9.840, 1.370) um
+   sipm_tia_pair: GR.a guard ring missing: NMOS gate outside a closed ptap ring at (0.405, -2.870) um
+
+The same run found the same 57 in ``sipm_tia_core`` and ``sipm_tia``, which place the pair, and 28 LU.b findings in the pair cell alone. In the composed cells LU.b passed, because the neighbouring parts' rings keep the pair's N+ within 18.9 um of a substrate tie.
 
 A check that cannot run fails the cell with the reason. A missing or unreadable GDS, a cell absent from its GDS, a KLayout run that ends without its report, a report without one of its sections, and geometry that a measurement cannot decide are all failures, never a pass.
 

@@ -7,7 +7,7 @@ Sizes are given in um on the 5 nm grid. Every parameter is checked when the inst
 
 Ratios are made by repeating unit devices, never by ``m`` on a subcircuit. Every dummy is drawn, netlisted and tied off, because LVS drops only shorted dummies. Each cell stores its ring net and the boxes of its dummies in the GDS as KLayout meta information under the key ``huiprimitives``. The own layout check (``make check-layout``, described in ``layout_checks.rst``) reads these two facts and finds everything else from the layers.
 
-The cells built for the amplifier are listed in ``huiprimitives/cells.py`` and built by ``make views``.
+The library's cells are the primitives that ``sipm_tia`` places, each drawn alone from the same call that the block makes (``huiprimitives/cells.py`` takes them from ``huiprimitives/blocks/sipm_tia.py``). ``make views`` builds them and fails when the ``[library]`` list of ``signoff/sipm_tia.toml`` names another set, so the sign-off judges each placed cell alone in DRC and LVS. They are listed under Library cells below.
 
 guard_ring
 ----------
@@ -41,13 +41,13 @@ guard_ring
      - 0.42
      - at least 0.42 um
 
-A lone ring holds no device, so the sign-off's LVS does not compare it (see ``signoff/pending``). Its unit test checks instead that the Activ and Metal1 each form one closed loop around the box, that every side is contacted, that the implant covers the ring and that the net is labelled. The own layout check also runs on the built cell and requires a closed, contacted and strapped ring on its net.
+A lone ring holds no device, which the sign-off's LVS refuses, so no ring cell stands in the library. The ring is judged where it is drawn, around the devices of every library cell: the sign-off's DRC and LVS see it in each cell, and the own layout check requires a closed, contacted and strapped ring on the cell's ring net in each cell and in each part of the composed cells. The unit test of ``GuardRing`` checks that the Activ and Metal1 each form one closed loop around the box, that every side is contacted, that the implant covers the ring and that the net is labelled.
 
 .. code-block:: python
 
    from huiprimitives.guard_ring import GuardRing
 
-   ring = GuardRing(name="tia_ring", width=10.0, height=6.0, tap="ptap", net="vss")
+   ring = GuardRing(name="ring", width=10.0, height=6.0, tap="ptap", net="vss")
    ring.write("build/netlist", "build/gds")
 
 mirror
@@ -121,38 +121,40 @@ diff_pair
 Wiring symmetry
 ~~~~~~~~~~~~~~~
 
-``make check-symmetry`` extracts every pair and mirror cell of ``huiprimitives/cells.py`` with ``signoff extract`` and reads the wiring capacitors of each extracted netlist, summed per pair of nets (``huiprimitives/measure/couplings.py``). In a pair, every coupling is compared with its mirror image, the same coupling with ``ga`` and ``gb`` and with ``da`` and ``db`` exchanged. The two must agree within a ratio of 1.10, or within 0.1 fF where both are below 1 fF, and the check fails otherwise. A coupling missing on one side counts as 0 fF there. The report in ``build/checks/symmetry.txt`` gives each mirrored coupling with its ratio and difference and names the worst one.
+``make check-symmetry`` extracts every pair and mirror cell of the library with ``signoff extract`` and reads the wiring capacitors of each extracted netlist, summed per pair of nets (``huiprimitives/measure/couplings.py``). In a pair, every coupling is compared with its mirror image, the same coupling with ``ga`` and ``gb`` and with ``da`` and ``db`` exchanged. The two must agree within a ratio of 1.10, or within 0.1 fF where both are below 1 fF, and the check fails otherwise. A coupling missing on one side counts as 0 fF there. The report in ``build/checks/symmetry.txt`` gives each mirrored coupling with its ratio and difference and names the worst one.
 
-The figures below come from ``make check-symmetry`` at commit caf17ef. The worst ratio of ``tia_input_pair`` is 1.000, because the drawing is an exact half-turn image.
+The amplifier's input pair ``sipm_tia_pair`` (NMOS, 12 units of 2 × 5.0 / 0.13 um a side, ``repeat`` 3) is the library's only pair. The figures below come from ``make check-symmetry`` on the library of commit cd23c86 (run L1). Its worst ratio is 1.000, because the drawing is an exact half-turn image.
 
-.. list-table:: Mirrored couplings of ``tia_input_pair``
+.. list-table:: Mirrored couplings of ``sipm_tia_pair``
    :header-rows: 1
 
    * - Coupling
      - Side A (fF)
      - Side B (fF)
    * - own drain to gate (da-ga, db-gb)
-     - 2.774
-     - 2.774
+     - 6.605
+     - 6.605
    * - opposite drain to gate (db-ga, da-gb)
-     - 0.092
-     - 0.092
+     - 0.296
+     - 0.296
    * - gate to bulk (ga-b, gb-b)
-     - 2.151
-     - 2.151
+     - 5.358
+     - 5.358
    * - gate to source (ga-s, gb-s)
-     - 1.039
-     - 1.039
+     - 3.517
+     - 3.517
    * - drain to source (da-s, db-s)
-     - 1.473
-     - 1.473
+     - 13.410
+     - 13.410
    * - drain to bulk (da-b, db-b)
-     - 0.115
-     - 0.115
+     - 0.139
+     - 0.139
 
-The couplings between the two sides have no mirror image and are reported only: 5.91 fF between the drains, which face each other on the two inner tracks, and 4.55 fF between the gates. A step-charge testbench (``huiprimitives/measure/step_charge.py``) simulates the extracted pair in ngspice. Each driven net steps in turn while every port sits on a DC source through 1 kOhm, with the devices biased off, and the charge through the sensed port's resistor gives the coupling. For the same run it reads 0.0916, 0.0918, 4.5465 and 5.9099 fF for db-ga, da-gb, ga-gb and da-db, within 0.5 % of the summed C lines, and ``make check-symmetry`` fails where the two differ by more than 10 %.
+The couplings between the two sides have no mirror image and are reported only: 13.26 fF between the drains, which face each other on the two inner tracks, and 11.53 fF between the gates. A step-charge testbench (``huiprimitives/measure/step_charge.py``) simulates the extracted pair in ngspice. Each driven net steps in turn while every port sits on a DC source through 1 kOhm, with the devices biased off, and the charge through the sensed port's resistor gives the coupling. In run L1 it reads 0.2932, 0.2964, 11.5265 and 13.4084 fF for db-ga, da-gb, ga-gb and da-db, within 1.1 % of the summed C lines, and ``make check-symmetry`` fails where the two differ by more than 10 %.
 
-For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. At commit caf17ef the single outputs of the first cells couple to the gate with 0.581 fF (``tia_tail_mirror``), 0.214 fF (``tia_load_mirror``), 0.160 fF (``tia_gain_load``) and 0.288 fF (``tia_follower``, to ``g``).
+The symmetry is that of the cell alone. The channel wiring that joins the pair to IN, VREF and the fold nodes in ``sipm_tia_core`` is not compared side against side.
+
+For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. In run L1 the fold sources ``sipm_tia_line_fold`` couple to their gate line with 6.744 fF (out1, fold_a) and 9.249 fF (out2, fold_b), and to each other with 37.36 fF. The mirror load ``sipm_tia_loads`` couples its output to the gate with 0.463 fF, the driver 0.615 fF and the follower 5.272 fF.
 
 MOS layout conventions
 ----------------------
@@ -166,9 +168,9 @@ The mirror spreads each device's units evenly along the row, mirrored about its 
    from huiprimitives.diff_pair import DiffPair
    from huiprimitives.mirror import Mirror
 
-   tail = Mirror(name="tia_tail_mirror", device="sg13_lv_pmos", w=2.0, l=0.5, reference=1, outputs=(4,))
-   pair = DiffPair(name="tia_input_pair", device="sg13_lv_pmos", w=2.0, l=0.3, fingers=2)
-   for cell in (tail, pair):
+   loads = Mirror(name="sipm_tia_loads", device="sg13_lv_nmos", w=2.0, l=1.0, fingers=2, reference=2, outputs=(2,))
+   pair = DiffPair(name="sipm_tia_pair", device="sg13_lv_nmos", w=5.0, l=0.13, fingers=2, repeat=3)
+   for cell in (loads, pair):
        cell.write("build/netlist", "build/gds")
 
 resistor_array
@@ -226,7 +228,7 @@ Every strip is an SG13_dev ``rppd`` PCell in one orientation, with the body runn
 
    from huiprimitives.resistor_array import ResistorArray
 
-   rf = ResistorArray(name="tia_rf", w=1.0, l=20.745, series=2, parallel=2)
+   rf = ResistorArray(name="sipm_tia_rf", w=1.0, l=19.19, series=2, parallel=2)
    rf.write("build/netlist", "build/gds")
 
 cap_array
@@ -271,50 +273,146 @@ The lower left corner of the lower left MIM is at the origin. MIM edges are 1.95
 
    from huiprimitives.cap_array import CapArray
 
-   cf = CapArray(name="tia_cf", w=2.53, l=2.53, rows=2, columns=2)
+   cf = CapArray(name="sipm_tia_cf", w=2.83, l=2.83, rows=1, columns=1)
    cf.write("build/netlist", "build/gds")
 
-First cells
------------
+Library cells
+-------------
 
-The cells below are built by ``make views`` at the sizes that the plan's budgets suggest for candidate A of the amplifier. The sizing study replaces them. The resistance and capacitance come from ``make test`` at commit f22e5b9: ``tests/test_first_cells.py`` simulates the cell netlists in ngspice at the typical corner, reads 5399.8 ohm and 40.02 fF, and compares them with the sheet-resistance and plate-area hand calculations. The areas come from ``signoff run signoff/sipm_tia.toml`` at commit 8fa11c9; the cells did not change between the two commits.
+The library holds the 25 primitive cells that ``sipm_tia`` places, each built alone by ``make views`` from the call that the block makes. The sign-off judges each in DRC, LVS and extraction. The areas are those that ``signoff run signoff/sipm_tia.toml`` reports for the library of commit cd23c86 (run L1, ``make`` on that commit, SIGNOFF PASS). Unit sizes are fingers × finger width / length.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
+     - Placed as
      - Primitive
      - Sizes
      - Area (um2)
-   * - ``tia_input_pair``
-     - diff_pair, PMOS
-     - 4 units of 2 × 2.0 / 0.3 um per side
-     - 98.8
-   * - ``tia_tail_mirror``
-     - mirror, PMOS
-     - 1 : 4, units of 2 × 2.0 / 0.5 um
-     - 86.6
-   * - ``tia_load_mirror``
+   * - ``sipm_tia_bias_n``
+     - bias_n
      - mirror, NMOS
-     - 1 : 2, units of 2 × 1.0 / 0.5 um
-     - 46.2
-   * - ``tia_gain_load``
-     - mirror, PMOS
-     - 1 : 1, units of 2 × 2.0 / 0.5 um
-     - 53.3
-   * - ``tia_follower``
+     - 1 : 1 : 1 : 1, units of 2 × 2.0 / 1.0 um
+     - 97.0
+   * - ``sipm_tia_bias_wide``
+     - bias_wide
      - mirror row form, NMOS
-     - 4 units of 2 × 2.0 / 0.13 um
-     - 49.0
-   * - ``tia_rf``
+     - 8 units of 2 × 2.0 / 1.0 um
+     - 157.2
+   * - ``sipm_tia_bias_p``
+     - bias_p
+     - mirror, PMOS
+     - 2 : 2 : 2, units of 2 × 4.0 / 1.0 um
+     - 192.7
+   * - ``sipm_tia_rb``
+     - rb
      - resistor_array
-     - 2 series × 2 parallel units of 1.0 × 20.745 um, 5.40 kOhm
-     - 249.1
-   * - ``tia_cf``
+     - 1 unit of 1.0 × 18.5 um
+     - 133.5
+   * - ``sipm_tia_start_pull``
+     - start_pull
+     - mirror row form, PMOS
+     - 1 unit of 0.3 / 10.0 um
+     - 113.6
+   * - ``sipm_tia_start_sense``
+     - start_sense
+     - mirror row form, NMOS
+     - 1 unit of 1.0 / 0.5 um
+     - 20.3
+   * - ``sipm_tia_start_kick``
+     - start_kick
+     - mirror row form, NMOS
+     - 1 unit of 1.0 / 0.5 um
+     - 20.3
+   * - ``sipm_tia_line_n``
+     - line_n
+     - mirror, NMOS
+     - 1 : 20 : 1, units of 2 × 2.0 / 1.0 um
+     - 367.8
+   * - ``sipm_tia_line_fold``
+     - line_fold
+     - mirror, PMOS
+     - 2 : 24 : 24, units of 2 × 4.0 / 1.0 um
+     - 1182.6
+   * - ``sipm_tia_line_out``
+     - line_out
+     - mirror, PMOS
+     - 2 : 20 : 36, units of 2 × 4.0 / 1.0 um
+     - 1362.6
+   * - ``sipm_tia_casc_bias``
+     - casc_bias
+     - mirror row form, PMOS
+     - 1 unit of 4.0 / 1.0 um
+     - 51.7
+   * - ``sipm_tia_decap_p``
+     - decap_p, decap_c, decap_o
+     - mirror row form, PMOS
+     - 1 unit of 10.0 / 10.0 um
+     - 444.6
+   * - ``sipm_tia_rref``
+     - rref
+     - resistor_array
+     - 1 unit of 1.0 × 14.3 um
+     - 108.0
+   * - ``sipm_tia_rflt``
+     - rflt
+     - resistor_array
+     - 1 unit of 0.5 × 50.0 um
+     - 244.1
+   * - ``sipm_tia_decap_r``
+     - decap_r
+     - mirror row form, NMOS
+     - 6 units of 10.0 / 10.0 um
+     - 1116.2
+   * - ``sipm_tia_decap_in``
+     - decap_in
+     - mirror row form, NMOS
+     - 4 units of 2 × 4.4 / 2.0 um
+     - 231.6
+   * - ``sipm_tia_pair``
+     - pair
+     - diff_pair, NMOS
+     - 12 units of 2 × 5.0 / 0.13 um a side
+     - 306.3
+   * - ``sipm_tia_cascode``
+     - cascode_a, cascode_b
+     - mirror row form, PMOS
+     - 8 units of 2 × 5.0 / 0.3 um
+     - 161.9
+   * - ``sipm_tia_loads``
+     - loads
+     - mirror, NMOS
+     - 2 : 2, units of 2 × 2.0 / 1.0 um
+     - 97.0
+   * - ``sipm_tia_driver``
+     - driver
+     - mirror row form, NMOS
+     - 7 units of 2 × 3.25 / 0.13 um
+     - 89.2
+   * - ``sipm_tia_follower``
+     - follower
+     - mirror row form, PMOS
+     - 48 units of 2 × 5.0 / 0.13 um
+     - 617.4
+   * - ``sipm_tia_rz``
+     - rz
+     - resistor_array
+     - 1 unit of 1.0 × 10.0 um
+     - 82.0
+   * - ``sipm_tia_cc``
+     - cc
      - cap_array
-     - 2 × 2 units of 2.53 × 2.53 um, 40.0 fF
-     - 332.3
-   * - ``tia_ring``
-     - guard_ring
-     - ptap around 10 × 6 um
-     - 78.4
+     - 4 × 4 units of 13.5 × 13.5 um
+     - 8650.9
+   * - ``sipm_tia_rf``
+     - rf
+     - resistor_array
+     - 2 series × 2 parallel units of 1.0 × 19.19 um
+     - 233.4
+   * - ``sipm_tia_cf``
+     - cf
+     - cap_array
+     - 1 × 1 unit of 2.83 × 2.83 um
+     - 214.6
+
+``tests/test_library_cells.py`` simulates ``sipm_tia_rf`` and ``sipm_tia_cf`` in ngspice at the typical corner and compares them with the sheet-resistance and plate-area hand calculations within 1 and 2 %. On cd23c86 the netlists gave 5000.3 Ohm and 12.466 fF against 5000.2 Ohm and 12.466 fF by hand.
