@@ -102,12 +102,19 @@ def test_cascodes_need_more_fold_than_half_the_tail(fold_units, passes):
             sipm_tia.currents(1e-6, sizes)
 
 
-@pytest.mark.parametrize("vsd, region", [(0.201, "saturation"), (0.199, "triode"), (0.1, "triode")])
-def test_pull_up_region(weak, vsd, region):
-    current, found, _, _ = sipm_tia.pull_up_state(weak, "tt", 100e-6, vsd)
-    assert found == region
-    share = min(vsd / 0.2, 1.0)
-    assert current == pytest.approx(100e-6 * share * (2 - share))
+@pytest.mark.parametrize("vds, share", [(0.2, 0.0), (0.3, 0.0), (0.0, 0.5), (0.1, 0.5556 / (0.5556 + 0.8889))])
+def test_triode_share_by_hand(vds, share):
+    # at vds = vdsat / 2 the drain side holds 1 - (1/1.5)^2 and the source side 1 - (0.5/1.5)^2
+    assert sipm_tia.triode_share(vds, 0.2) == pytest.approx(share, abs=1e-4)
+
+
+def test_mirror_output_follows_its_drain_voltage():
+    table = device_tables.load(device_tables.TABLE)
+    gate = sipm_tia.gate_voltage(table, "tt", "load_a", 60e-6, 0.45)
+    low = sipm_tia.mirrored(table, "tt", "load_b", gate, 0.3)
+    high = sipm_tia.mirrored(table, "tt", "load_b", gate, 0.8)
+    assert sipm_tia.mirrored(table, "tt", "load_b", gate, 0.45) == pytest.approx(60e-6, rel=1e-3)
+    assert low < 60e-6 < high
 
 
 ROWS = [
@@ -165,16 +172,39 @@ def test_missing_table_fails(tmp_path, capsys):
     assert not (tmp_path / "out.toml").exists()
 
 
+PLAIN = dict(gm1=6e-3, r1=30e3, c1=0.1e-12, gm2=5e-3, r2=3e3, c2=0.3e-12, gmf=12e-3, af=0.9, c_out=1.1e-12,
+             cc=2.7e-12, rz=2e3, rf=5e3, cf=50e-15, cdet=1e-12, cin=0.07e-12)
+
+
+def first_stage_elements(**change):
+    elements = dict(
+        gm_pair=6e-3, gmb_pair=0.0, gds_pair=0.0, c_input=0.07e-12, c_pair=0.0, c_pair_drain=0.0, gds_tail=0.0, c_tail=1e-21,
+        gds_fold=0.0, gm_cascode=1e3, gds_cascode=0.0, c_fold=1e-21, gm_mirror=1e3, gds_mirror=0.0, gds_load=1 / 30e3,
+        c_mirror=1e-21, c_load_drain=0.0, bridge=0.0, c_follower=0.0, gm_line=1e3, c_line=0.0, gm_gain_load=0.0,
+        c_gain_load=0.0, gm_pull_up=0.0, c_pull_up=0.0,
+    )
+    return elements | change
+
+
 def test_folded_loop_reduces_to_the_plain_model():
-    values = dict(gm1=6e-3, r1=30e3, c1=0.1e-12, gm2=5e-3, r2=3e3, c2=0.3e-12, gmf=12e-3, af=0.9, c_out=1.1e-12,
-                  cc=2.7e-12, rz=2e3, rf=5e3, cf=50e-15, cdet=1e-12, cin=0.07e-12)
-    fast = dict(gm_cascode=1e3, c_fold=1e-21, gm_mirror=1e3, c_mirror=1e-21, bridge=0.0,
-                gm_line=1e3, c_line=0.0, gm_gain_load=0.0, c_gain_load=0.0, gm_pull_up=0.0, c_pull_up=0.0)
-    folded = sipm_tia.folded_loop(values, fast)
-    plain = tia_loop(**values)
+    folded = sipm_tia.folded_loop(PLAIN, first_stage_elements())
+    plain = tia_loop(**PLAIN)
     assert folded.zt_1mhz == pytest.approx(plain.zt_1mhz, rel=1e-6)
     assert folded.bandwidth == pytest.approx(plain.bandwidth, rel=1e-4)
     assert folded.margin.degrees == pytest.approx(plain.margin.degrees, abs=0.01)
+
+
+def test_fold_node_divides_the_pair_current_by_hand():
+    # the numbers of the flat deck at tt: 0.65 of the pair's 6 mS reaches the cascode, and
+    # r1 = 1 / (18.4 uS + 1 / ((1 + 1.3 / 0.7) / 19 uS + 1 / 0.7 mS)) = 40.02 kOhm
+    gm1, r1 = sipm_tia.first_stage(6e-3, 0.7e-3, 1.3e-3, 19e-6, 18.4e-6)
+    assert gm1 == pytest.approx(3.9e-3, rel=1e-6)
+    assert r1 == pytest.approx(40.02e3, rel=1e-3)
+
+    elements = first_stage_elements(gds_fold=0.7e-3, gm_cascode=1.3e-3, gds_cascode=19e-6, gm_mirror=0.5e-3, gds_load=18.4e-6)
+    folded = sipm_tia.folded_loop(PLAIN, elements)
+    hand = gm1 * r1 * PLAIN["gm2"] * PLAIN["r2"] * PLAIN["af"]
+    assert folded.loop.dc == pytest.approx(hand, rel=0.02)
 
 
 def test_committed_sizing_is_the_generator_output(tmp_path):

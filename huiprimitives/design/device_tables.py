@@ -19,7 +19,13 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
 WIDTH_UM = 10.0
 FINGERS = 2
-GM_ID_PER_V = (5, 8, 10, 12, 15, 18, 20, 22, 24)
+GM_ID_PER_V = (3, 4, 5, 8, 10, 12, 15, 18, 20, 22, 24)
+
+# drain voltages of the sweeps, each corner adding its own vdd/2; the low ones hold the
+# folded pair, the fold sources and the follower's pull-up, which sit well below vdd/2
+DRAIN_V = (0.1, 0.15, 0.2, 0.3, 0.4, 0.8, 1.0, 1.2)
+# source-bulk voltages of the sweeps besides 0, for the pair on its tail and the cascodes
+SOURCE_V = (0.3, 0.6)
 
 # 1 mV steps from 0 V to VDD, so the point count is fixed by the supply
 STEP_V = 0.001
@@ -27,7 +33,9 @@ STEP_V = 0.001
 # the model's operating-point values read on every sweep point
 QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol", "fug")
 
-KEYS = ("corner", "device", "l_um", "gm_id_per_v")
+KEYS = ("corner", "device", "l_um", "vds_v", "vsb_v", "gm_id_per_v")
+# a table without drain or source-bulk voltages holds one sweep, taken for every bias
+OPTIONAL_KEYS = ("vds_v", "vsb_v")
 FIGURES = (
     "id_ua_per_um",
     "vgs_v",
@@ -63,40 +71,60 @@ class Table:
 
 # simulation
 
-def instance(device, index):
+def drain_levels(corner):
+    """Drain voltages of the sweeps at a corner, rising."""
+    return tuple(sorted({*DRAIN_V, round(corner.vdd / 2, 6)}))
+
+
+def source_levels():
+    return (0.0, *SOURCE_V)
+
+
+def instance(device, index, level=0):
     prefix = "xn" if device.endswith("nmos") else "xp"
-    return f"{prefix}{index}"
+    return f"{prefix}{level}_{index}"
 
 
-def vector(device, index, quantity):
-    return f"@n.{instance(device, index)}.n{device}[{quantity}]"
+def vector(device, index, quantity, level=0):
+    return f"@n.{instance(device, index, level)}.n{device}[{quantity}]"
 
 
-def deck(corner):
-    half = corner.vdd / 2
+def deck(corner, vsb=0.0, data="sweep.txt"):
+    biases = [(vds, vsb) for vds in drain_levels(corner)]
     lines = [
-        f"* device tables, corner {corner.name}",
+        f"* device tables, corner {corner.name}, vsb {vsb:g} V",
         f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
         f".temp {corner.temp}",
         "",
-        "* the pmos gate follows the sweep with the opposite sign, source and bulk at ground",
+        "* gate and drain ride on the source, the pmos ones with the opposite sign, bulk at ground",
         "vsweep gn 0 0",
-        "ep gp 0 gn 0 -1",
-        f"vdn dn 0 {half:.6g}",
-        f"vdp dp 0 {-half:.6g}",
     ]
-    for index, length in enumerate(LENGTHS_UM):
-        for device in DEVICES:
-            drain, gate = ("dn", "gn") if device.endswith("nmos") else ("dp", "gp")
-            lines.append(f"{instance(device, index)} {drain} {gate} 0 0 {device} w={WIDTH_UM:g}u l={length:g}u ng={FINGERS}")
+    for level, (vds, vsb) in enumerate(biases):
+        lines += [
+            f"vsn{level} sn{level} 0 {vsb:.6g}",
+            f"egn{level} gn{level} sn{level} gn 0 1",
+            f"vdn{level} dn{level} sn{level} {vds:.6g}",
+            f"vsp{level} sp{level} 0 {-vsb:.6g}",
+            f"egp{level} gp{level} sp{level} gn 0 -1",
+            f"vdp{level} dp{level} sp{level} {-vds:.6g}",
+        ]
+    for level in range(len(biases)):
+        for index, length in enumerate(LENGTHS_UM):
+            for device in DEVICES:
+                kind = "n" if device.endswith("nmos") else "p"
+                nodes = f"d{kind}{level} g{kind}{level} s{kind}{level} 0"
+                lines.append(f"{instance(device, index, level)} {nodes} {device} w={WIDTH_UM:g}u l={length:g}u ng={FINGERS}")
 
-    names = [vector(device, index, quantity) for index in range(len(LENGTHS_UM)) for device in DEVICES for quantity in QUANTITIES]
+    names = [
+        vector(device, index, quantity, level)
+        for level in range(len(biases)) for index in range(len(LENGTHS_UM)) for device in DEVICES for quantity in QUANTITIES
+    ]
     lines += [
         "",
         ".control",
         "save " + " ".join(names),
         f"dc vsweep 0 {corner.vdd:.6g} {STEP_V:g}",
-        *spice.wrdata_lines("sweep.txt", names),
+        *spice.wrdata_lines(data, names),
         ".endc",
         ".end",
     ]
@@ -115,19 +143,22 @@ def read_sweep(path, names, corner):
 
 
 def simulate_corner(corner, folder, timeout=600):
+    # one deck per source-bulk voltage, since ngspice drops a save line much longer than one deck's
     folder = spice.prepare(Path(folder) / corner.name)
-    text, names = deck(corner)
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    (folder / "deck.cir").write_text(text)
-    spice.run(folder, "deck.cir", [], timeout=timeout)
-    columns = read_sweep(folder / "sweep.txt", names, corner)
-
     sweeps = {}
-    for device in DEVICES:
-        for index, length in enumerate(LENGTHS_UM):
-            values = {quantity: columns[vector(device, index, quantity).lower()] for quantity in QUANTITIES}
-            values["vgs"] = columns["v-sweep"]
-            sweeps[device, length] = values
+    for step, vsb in enumerate(source_levels()):
+        data, name = folder / f"sweep_{step}.txt", f"deck_{step}.cir"
+        text, names = deck(corner, vsb, data.name)
+        data.unlink(missing_ok=True)
+        (folder / name).write_text(text)
+        spice.run(folder, name, [], timeout=timeout)
+        columns = read_sweep(data, names, corner)
+        for level, vds in enumerate(drain_levels(corner)):
+            for device in DEVICES:
+                for index, length in enumerate(LENGTHS_UM):
+                    values = {quantity: columns[vector(device, index, quantity, level).lower()] for quantity in QUANTITIES}
+                    values["vgs"] = columns["v-sweep"]
+                    sweeps[device, length, vds, vsb] = values
     return sweeps
 
 
@@ -199,17 +230,18 @@ def build(folder=RUNS, corners=CORNERS, progress=None):
     for corner in corners:
         started = time.monotonic()
         sweeps = simulate_corner(corner, folder)
-        for device in DEVICES:
-            for length in LENGTHS_UM:
-                try:
-                    found, skipped = at_gm_id(figures(sweeps[device, length]), GM_ID_PER_V, corner.temp)
-                except DeviceTableError as error:
-                    raise DeviceTableError(f"{corner.name} {device} l={length:g}: {error}") from None
-                if skipped:
-                    missed.append((corner.name, device, length, skipped))
-                for target, row in found.items():
-                    check_ft(corner, device, length, row)
-                    rows.append({"corner": corner.name, "device": device, "l_um": length, **row})
+        for vds, vsb in ((vds, vsb) for vsb in source_levels() for vds in drain_levels(corner)):
+            for device in DEVICES:
+                for length in LENGTHS_UM:
+                    try:
+                        found, skipped = at_gm_id(figures(sweeps[device, length, vds, vsb]), GM_ID_PER_V, corner.temp)
+                    except DeviceTableError as error:
+                        raise DeviceTableError(f"{corner.name} {device} l={length:g} vds={vds:g} vsb={vsb:g}: {error}") from None
+                    if skipped:
+                        missed.append((corner.name, device, length, vds, vsb, skipped))
+                    for target, row in found.items():
+                        check_ft(corner, device, length, row)
+                        rows.append({"corner": corner.name, "device": device, "l_um": length, "vds_v": vds, "vsb_v": vsb, **row})
         if progress:
             progress(f"{corner.name}: {time.monotonic() - started:.1f} s")
     return rows, missed
@@ -227,25 +259,27 @@ def check_ft(corner, device, length, row):
 def csv_text(rows, missed, corners=CORNERS):
     lines = [
         f"# generated by {COMMAND}; do not edit",
-        f"# ngspice operating points of sg13_lv_nmos and sg13_lv_pmos, w={WIDTH_UM:g}u ng={FINGERS}, vds = vdd/2, vsb = 0",
+        f"# ngspice operating points of sg13_lv_nmos and sg13_lv_pmos, w={WIDTH_UM:g}u ng={FINGERS}",
+        f"# vds is the drain voltage (magnitude) of the sweep: {' '.join(f'{value:g}' for value in DRAIN_V)} V and vdd/2",
+        f"# vsb is the source-bulk voltage (magnitude): 0 and {' '.join(f'{value:g}' for value in SOURCE_V)} V",
         "# id is the channel current (ids). vgs, vth and vdsat are magnitudes, and vth and vdsat (vdss) are the model's own at the bias point",
         "# cgg is the total gate capacitance (intrinsic and overlap), ft = gm / (2 pi cgg)",
-        "# gmb_gm is gmb/gm at the bias point (vsb = 0)",
+        "# gmb_gm is gmb/gm at the bias point",
         "# each row is interpolated at its gm/id on the strong-inversion side of the peak of a 1 mV vgs sweep",
     ]
     for corner in corners:
         lines.append(f"# corner {corner.name}: {corner.mos}, vdd {corner.vdd:.2f} V, {corner.temp:g} C")
     targets = " ".join(f"{value:g}" for value in GM_ID_PER_V)
     lines.append(f"# gm/id points are {targets} per V. A point that a device does not reach at a corner and length is left out and listed below.")
-    for corner, device, length, skipped in missed:
+    for corner, device, length, vds, vsb, skipped in missed:
         values = " ".join(f"{value:g}" for value in skipped)
-        lines.append(f"# not reached: {corner} {device} l={length:g} gm/id {values}")
+        lines.append(f"# not reached: {corner} {device} l={length:g} vds={vds:g} vsb={vsb:g} gm/id {values}")
     if not missed:
         lines.append("# every device reached every gm/id at every corner and length")
 
     lines.append(",".join(COLUMNS))
     for row in rows:
-        fields = [row["corner"], row["device"], f"{row['l_um']:g}", f"{row['gm_id_per_v']:g}"]
+        fields = [row["corner"], row["device"], f"{row['l_um']:g}", f"{row['vds_v']:g}", f"{row['vsb_v']:g}", f"{row['gm_id_per_v']:g}"]
         fields += [f"{row[name]:.4g}" for name in FIGURES]
         lines.append(",".join(fields))
     return "\n".join(lines) + "\n"
@@ -266,7 +300,7 @@ def load(path):
         raise DeviceTableError(f"{path}: no column line")
 
     header = [name.strip() for name in lines[0].split(",")]
-    missing = [name for name in COLUMNS if name not in header]
+    missing = [name for name in COLUMNS if name not in header and name not in OPTIONAL_KEYS]
     unknown = [name for name in header if name not in COLUMNS]
     if missing:
         raise DeviceTableError(f"{path}: missing column {', '.join(missing)}")
@@ -293,6 +327,8 @@ def load(path):
             if not math.isfinite(value):
                 raise DeviceTableError(f"{path}:{number}: {name} = {field!r} is not finite")
             row[name] = value
+        for name in OPTIONAL_KEYS:
+            row.setdefault(name, None)
 
         key = tuple(row[name] for name in KEYS)
         if key in seen:
@@ -305,14 +341,38 @@ def load(path):
     return Table(path, tuple(notes), tuple(rows))
 
 
-def lookup(table, corner, device, l_um, gm_id):
-    """Figures at one gm/Id, interpolated linearly between the two nearest gm/Id rows of one corner, device and length."""
+def half_supply(corner):
+    """The drain voltage of the table's base sweep at a corner, vdd/2."""
+    found = [row for row in CORNERS if row.name == corner]
+    if not found:
+        raise DeviceTableError(f"unknown corner {corner}")
+    return round(found[0].vdd / 2, 6)
+
+
+def level_rows(rows, corner, vds=None, vsb=0.0):
+    """The rows of one sweep, vds = vdd/2 unless given; a table of one sweep serves every bias."""
+    levels = {(row["vds_v"], row["vsb_v"]) for row in rows}
+    if len(levels) == 1:
+        return rows
+    wanted = half_supply(corner) if vds is None else vds
+    chosen = [
+        level for level in levels
+        if None not in level and math.isclose(level[0], wanted, abs_tol=1e-6) and math.isclose(level[1], vsb, abs_tol=1e-6)
+    ]
+    if not chosen:
+        raise DeviceTableError(f"no sweep at vds = {wanted:g} V, vsb = {vsb:g} V for {corner}")
+    return [row for row in rows if (row["vds_v"], row["vsb_v"]) == chosen[0]]
+
+
+def lookup(table, corner, device, l_um, gm_id, vds=None, vsb=0.0):
+    """Figures at one gm/Id, interpolated linearly between the two nearest gm/Id rows of one corner, device, length and sweep (vds = vdd/2 unless given)."""
     rows = [
         row for row in table.rows
         if row["corner"] == corner and row["device"] == device and math.isclose(row["l_um"], l_um, rel_tol=0, abs_tol=1e-6)
     ]
     if not rows:
         raise DeviceTableError(f"{table.path}: no rows for {corner} {device} l={l_um}")
+    rows = level_rows(rows, corner, vds, vsb)
     rows.sort(key=lambda row: row["gm_id_per_v"])
     lowest, highest = rows[0]["gm_id_per_v"], rows[-1]["gm_id_per_v"]
     if not lowest <= gm_id <= highest:
@@ -320,7 +380,7 @@ def lookup(table, corner, device, l_um, gm_id):
 
     upper = next(index for index, row in enumerate(rows) if row["gm_id_per_v"] >= gm_id)
     high = rows[upper]
-    found = {"corner": corner, "device": device, "l_um": high["l_um"], "gm_id_per_v": float(gm_id)}
+    found = {"corner": corner, "device": device, "l_um": high["l_um"], "vds_v": high["vds_v"], "vsb_v": high["vsb_v"], "gm_id_per_v": float(gm_id)}
     if high["gm_id_per_v"] == gm_id:
         return found | {name: high[name] for name in FIGURES}
 

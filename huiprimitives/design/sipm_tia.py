@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import device_tables
-from .corners import CORNERS
+from .corners import BY_NAME, CORNERS
 from .loop import LoopError, Network, tia_result
 from .sizes import SIZES
 from .toml_out import dumps
@@ -34,6 +34,8 @@ CLOAD = 1e-12
 FULL_STEP = 0.4
 NOISE_FREQUENCY = 10e6
 PSRR_FREQUENCY = 1e6
+# the loop bench's lowest frequency, where loop_gain_dc is read
+LOOP_FREQUENCY = 10e3
 GAMMA = 2 / 3
 # gate-drain overlap and drain junction capacitance per um of width, read once from the kit
 # model's operating point of this design at tt (cgdol and cjd of the driver, follower,
@@ -81,15 +83,54 @@ def cmim_farads(size, corner):
     return unit * CMIM_FACTOR[corner.cap] * size["units"]
 
 
-def at_density(table, corner, role, density, sizes=SIZES):
-    """Table figures of a device at a current density in uA/um, found by its gm/Id row."""
+def condition_rows(table, corner, role, sizes=SIZES):
+    """Device table rows of a role's device and length at a corner, by sweep (vds, vsb), each list rising in current density."""
     size = sizes[role]
-    rows = sorted(
-        (row for row in table.rows if row["corner"] == corner and row["device"] == DEVICE[role] and math.isclose(row["l_um"], size["l"], abs_tol=1e-6)),
-        key=lambda row: row["id_ua_per_um"],
-    )
-    if not rows:
+    levels = {}
+    for row in table.rows:
+        if row["corner"] == corner and row["device"] == DEVICE[role] and math.isclose(row["l_um"], size["l"], abs_tol=1e-6):
+            levels.setdefault((row["vds_v"], row["vsb_v"]), []).append(row)
+    if not levels:
         raise SizingError(f"no device table rows for {role} ({DEVICE[role]}, l = {size['l']} um) at {corner}")
+    return {level: sorted(rows, key=lambda row: row["id_ua_per_um"]) for level, rows in levels.items()}
+
+
+def between(values, wanted):
+    """The two values around wanted and the share of the upper one; beyond the ends the nearest one."""
+    values = sorted(values)
+    if wanted <= values[0]:
+        return values[0], values[0], 0.0
+    if wanted >= values[-1]:
+        return values[-1], values[-1], 0.0
+    upper = next(index for index, value in enumerate(values) if value >= wanted)
+    low, high = values[upper - 1], values[upper]
+    return low, high, (wanted - low) / (high - low)
+
+
+def weights(levels, corner, vds, vsb):
+    """The sweeps around (vds, vsb) with their weights, bilinear in vds and vsb.
+
+    A table of one sweep serves every bias; vds is vdd/2 and vsb 0 unless given.
+    """
+    if len(levels) == 1:
+        return [(next(iter(levels)), 1.0)]
+    vds = device_tables.half_supply(corner) if vds is None else vds
+    found = []
+    low, high, share = between({key[1] for key in levels}, 0.0 if vsb is None else vsb)
+    for source, weight in ((low, 1 - share), (high, share)):
+        if weight == 0:
+            continue
+        below, above, part = between([key[0] for key in levels if key[1] == source], vds)
+        found += [((drain, source), weight * drain_weight) for drain, drain_weight in ((below, 1 - part), (above, part)) if drain_weight > 0]
+    return found
+
+
+def blend(low, high, share):
+    names = (*device_tables.FIGURES, "gm_id_per_v")
+    return {name: low[name] + share * (high[name] - low[name]) for name in names}
+
+
+def level_at_density(rows, density, role, corner):
     lowest, highest = rows[0]["id_ua_per_um"], rows[-1]["id_ua_per_um"]
     if density <= 0 or density > highest:
         raise SizingError(f"{role} at {density:.3g} uA/um is outside the table ({lowest:.3g} to {highest:.3g} uA/um) at {corner}")
@@ -104,7 +145,55 @@ def at_density(table, corner, role, density, sizes=SIZES):
         return dict(rows[upper])
     low, high = rows[upper - 1], rows[upper]
     share = (math.log(density) - math.log(low["id_ua_per_um"])) / (math.log(high["id_ua_per_um"]) - math.log(low["id_ua_per_um"]))
-    return {name: low[name] + share * (high[name] - low[name]) for name in device_tables.FIGURES} | {"gm_id_per_v": low["gm_id_per_v"] + share * (high["gm_id_per_v"] - low["gm_id_per_v"])}
+    return blend(low, high, share)
+
+
+def at_density(table, corner, role, density, sizes=SIZES, vds=None, vsb=None):
+    """Table figures of a device at a current density in uA/um and its drain and source-bulk voltages, found by its gm/Id rows."""
+    levels = condition_rows(table, corner, role, sizes)
+    found = [(level_at_density(levels[key], density, role, corner), weight) for key, weight in weights(levels, corner, vds, vsb)]
+    if len(found) == 1:
+        return found[0][0]
+    figures = {name: sum(row[name] * weight for row, weight in found) for name in (*device_tables.FIGURES, "gm_id_per_v")}
+    # output conductance falls about exponentially with the drain voltage past the saturation
+    # edge, so it is blended in its logarithm; linear blending overstates it between sweeps
+    figures["gds_id_per_v"] = math.exp(sum(math.log(row["gds_id_per_v"]) * weight for row, weight in found))
+    return figures
+
+
+def level_density(rows, vgs):
+    """Current density in uA/um at a gate voltage on the rows of one drain voltage."""
+    lowest, highest = rows[0], rows[-1]
+    if vgs <= lowest["vgs_v"]:
+        return lowest["id_ua_per_um"] * math.exp((vgs - lowest["vgs_v"]) * lowest["gm_id_per_v"])
+    if vgs >= highest["vgs_v"]:
+        # past the strongest row the current follows the square law from its threshold
+        return highest["id_ua_per_um"] * ((vgs - highest["vth_v"]) / (highest["vgs_v"] - highest["vth_v"])) ** 2
+    upper = next(index for index, row in enumerate(rows) if row["vgs_v"] >= vgs)
+    low, high = rows[upper - 1], rows[upper]
+    share = (vgs - low["vgs_v"]) / (high["vgs_v"] - low["vgs_v"])
+    return math.exp(math.log(low["id_ua_per_um"]) + share * math.log(high["id_ua_per_um"] / low["id_ua_per_um"]))
+
+
+def density_at(table, corner, role, vgs, vds, sizes=SIZES, vsb=None):
+    """Current density in uA/um of a device at a gate voltage and its drain and source-bulk voltages."""
+    levels = condition_rows(table, corner, role, sizes)
+    return math.exp(sum(math.log(level_density(levels[key], vgs)) * weight for key, weight in weights(levels, corner, vds, vsb)))
+
+
+def gate_voltage(table, corner, role, current, vds, sizes=SIZES, vsb=None):
+    """Vgs in V of a device at a current and its drain and source-bulk voltages, with the square law past the strongest row."""
+    levels = condition_rows(table, corner, role, sizes)
+    density = current * 1e6 / width(sizes[role])
+
+    def level_vgs(rows):
+        strongest = rows[-1]
+        if density <= strongest["id_ua_per_um"]:
+            return level_at_density(rows, density, role, corner)["vgs_v"]
+        overdrive = strongest["vgs_v"] - strongest["vth_v"]
+        return strongest["vth_v"] + overdrive * math.sqrt(density / strongest["id_ua_per_um"])
+
+    return sum(level_vgs(levels[key]) * weight for key, weight in weights(levels, corner, vds, vsb))
 
 
 @dataclass
@@ -117,6 +206,10 @@ class Device:
     @property
     def gm(self):
         return self.row["gm_id_per_v"] * self.current
+
+    @property
+    def gmb(self):
+        return self.row["gmb_gm"] * self.gm
 
     @property
     def gds(self):
@@ -135,33 +228,53 @@ class Device:
         return self.row["vgs_v"]
 
 
-def device(table, corner, role, current, sizes=SIZES):
+def device(table, corner, role, current, sizes=SIZES, vds=None, vsb=None):
     size = sizes[role]
     total = width(size)
-    return Device(role, current, at_density(table, corner, role, current * 1e6 / total, sizes), total)
+    return Device(role, current, at_density(table, corner, role, current * 1e6 / total, sizes, vds, vsb), total)
 
 
 def density_span(table, corner, role, sizes=SIZES):
-    size = sizes[role]
-    found = [row["id_ua_per_um"] for row in table.rows if row["corner"] == corner and row["device"] == DEVICE[role] and math.isclose(row["l_um"], size["l"], abs_tol=1e-6)]
-    if not found:
-        raise SizingError(f"no device table rows for {role} at {corner}")
+    found = [row["id_ua_per_um"] for rows in condition_rows(table, corner, role, sizes).values() for row in rows]
     return min(found), max(found)
 
 
+def diode_voltage(table, corner, role, current, sizes=SIZES):
+    """Vgs of a diode-connected device, whose drain sits at its gate."""
+    vgs = gate_voltage(table, corner, role, current, None, sizes)
+    for _ in range(3):
+        vgs = gate_voltage(table, corner, role, current, vgs, sizes)
+    return vgs
+
+
+def mirrored(table, corner, role, vgs, vds, sizes=SIZES):
+    """Current in A of a mirror output at its gate voltage and its own drain voltage."""
+    return density_at(table, corner, role, vgs, vds, sizes) * width(sizes[role]) * 1e-6
+
+
 def bias_current(table, corner, resistor, sizes=SIZES):
-    """Current of the beta multiplier: the diode's Vgs less the wide device's equals I R."""
-    # below the table both devices follow the weak-inversion extrapolation of at_density
+    """Current of the beta multiplier's wide branch: the diode's Vgs less the wide device's equals I R.
+
+    The PMOS mirror feeds the diode at its own drain voltage, so the two branches differ by
+    the mirror's output conductance.
+    """
+    vdd = BY_NAME[corner].vdd
     spans = [(role, density_span(table, corner, role, sizes)) for role in ("bias_diode", "bias_wide")]
     low = 1e-6
     high = min(span[1] * width(sizes[role]) for role, span in spans) * 1e-6 / 1.0001
 
     def excess(current):
-        diode = device(table, corner, "bias_diode", current, sizes)
-        wide = device(table, corner, "bias_wide", current, sizes)
-        # the source sits at I R, which raises the threshold by about gmb/gm times that
-        body = wide.row["gmb_gm"] * current * resistor
-        return diode.vgs - wide.vgs - body - current * resistor
+        source = diode_voltage(table, corner, "bias_pdiode", current, sizes)
+        diode_current = current
+        for _ in range(3):
+            gate = diode_voltage(table, corner, "bias_diode", diode_current, sizes)
+            diode_current = mirrored(table, corner, "bias_mirror", source, vdd - gate, sizes)
+        drain = vdd - source - current * resistor
+        wide_vgs = gate_voltage(table, corner, "bias_wide", current, drain, sizes, current * resistor)
+        if not vsb_swept(table):
+            # without sweeps of the source-bulk voltage the threshold rises by about gmb/gm times I R
+            wide_vgs += device(table, corner, "bias_wide", current, sizes, drain).row["gmb_gm"] * current * resistor
+        return gate - wide_vgs - current * resistor
 
     if low >= high or excess(low) <= 0 or excess(high) >= 0:
         raise SizingError(f"the bias equation has no root between {low * 1e6:.3g} and {high * 1e6:.3g} uA at {corner}")
@@ -172,6 +285,10 @@ def bias_current(table, corner, resistor, sizes=SIZES):
         else:
             high = middle
     return math.sqrt(low * high)
+
+
+def vsb_swept(table):
+    return any(row["vsb_v"] for row in table.rows)
 
 
 def ratio(role, reference, sizes=SIZES):
@@ -205,60 +322,253 @@ def currents(bias, sizes=SIZES):
     return found
 
 
-def pull_up_state(table, corner_name, saturated, vsd, sizes=SIZES):
-    """Current, region, transconductance and output conductance of the follower's pull-up at
-    its rest voltage, square-law in triode."""
-    pull_up = device(table, corner_name, "pull_up", saturated, sizes)
-    if vsd >= pull_up.vdsat:
-        return saturated, "saturation", pull_up.gm, pull_up.gds
-    share = vsd / pull_up.vdsat
-    return saturated * share * (2 - share), "triode", pull_up.gm * share, 2 * saturated * (1 - share) / pull_up.vdsat
+def operating_point(table, corner, resistor, sizes=SIZES):
+    """Branch currents (A) and node voltages (V, PMOS gate lines as source-gate voltages) at rest.
+
+    Every mirror output carries the current of its gate voltage at its own drain voltage, so
+    the branches depart from the unit ratios of currents() by the output conductance of each
+    mirror. The pull-up's current follows from its gate and drain voltage, in triode or not.
+    """
+    name, vdd = corner.name, corner.vdd
+    bias = bias_current(table, name, resistor["rb"], sizes)
+    branch = currents(bias, sizes)
+
+    def diode(role, current):
+        return diode_voltage(table, name, role, current, sizes)
+
+    def mirror(role, vgs, vds):
+        return mirrored(table, name, role, vgs, vds, sizes)
+
+    def vgs(role, current, vds, vsb=None):
+        return gate_voltage(table, name, role, current, vds, sizes, vsb)
+
+    found = dict(branch)
+    source = diode("bias_pdiode", bias)
+    found["bias_diode"] = bias
+    for _ in range(3):
+        nb = diode("bias_diode", found["bias_diode"])
+        found["bias_diode"] = mirror("bias_mirror", source, vdd - nb)
+    node = {"nb": nb, "pb": source}
+
+    for sink, load, line, key in (("line_psink", "line_pdiode", "pd", "pline"), ("line_osink", "line_odiode", "po", "oline")):
+        current = bias * ratio(sink, "bias_diode", sizes)
+        for _ in range(3):
+            node[line] = diode(load, current)
+            current = mirror(sink, nb, vdd - node[line])
+        found[key] = current
+    current = bias * ratio("line_nsource", "bias_pdiode", sizes)
+    for _ in range(3):
+        node["nd"] = diode("line_ndiode", current)
+        current = mirror("line_nsource", source, vdd - node["nd"])
+    found["line"] = current
+    current = branch["cascode_bias"]
+    for _ in range(3):
+        node["cb"] = vdd - diode("casc_diode", current)
+        current = mirror("casc_sink", node["nd"], node["cb"])
+    found["cascode_bias"] = current
+    current = branch["reference"]
+    for _ in range(3):
+        node["vref"] = vdd - current * resistor["rref"]
+        current = mirror("ref_sink", nb, node["vref"])
+    found["reference"] = current
+    vq = node["vref"]
+
+    # signal path, from rough node voltages to the loop's own operating point
+    node |= {"tail": vq - 0.5, "fb": vdd - 0.3, "x1": 0.5, "xa": 0.5, "g2": vq - 0.4}
+    for _ in range(6):
+        found["tail"] = mirror("tail", node["nd"], node["tail"])
+        found["pair"] = found["tail"] / 2
+        found["fold"] = mirror("fold_b", node["pd"], vdd - node["fb"])
+        found["cascode"] = found["fold"] - found["pair"]
+        if found["cascode"] <= 0:
+            raise SizingError(f"the fold sources carry less than half the tail current at {name}, so the cascodes are off")
+        found["gain"] = mirror("gain_load", node["po"], vdd - node["g2"])
+        found["pull_up"] = mirror("pull_up", node["po"], vdd - vq)
+
+        pair_vds = node["fb"] - node["tail"]
+        node["tail"] = vq - vgs("pair_a", found["pair"], pair_vds, node["tail"])
+        node["fb"] = node["cb"] + vgs("casc_b", found["cascode"], node["fb"] - node["x1"], vdd - node["fb"])
+        node["xa"] = diode("load_a", found["cascode"])
+        node["x1"] = vgs("driver", found["gain"], node["g2"])
+        node["g2"] = vq - vgs("follower", found["pull_up"], vq)
+
+    found["supply"] = (
+        bias + found["bias_diode"] + found["line"] + found["pline"] + found["oline"] + found["cascode_bias"]
+        + found["reference"] + 2 * found["fold"] + found["gain"] + found["pull_up"]
+    )
+    return found, node | {"vq": vq}
+
+
+def triode_share(vds, vdsat):
+    """Share of the intrinsic gate capacitance on the drain side, by the long-channel charge split.
+
+    It is 0 in saturation and 1/2 at vds = 0.
+    """
+    if vds >= vdsat:
+        return 0.0
+    rest = 2 - vds / vdsat
+    drain = 1 - (1 / rest) ** 2
+    source = 1 - ((1 - vds / vdsat) / rest) ** 2
+    return drain / (drain + source)
+
+
+def first_stage(gm_pair, source, gm_cascode, gds_cascode, gds_load):
+    """Transconductance and output resistance at x1 of the folded first stage at DC, for the hand estimates.
+
+    Each side's pair current divides at its fold node between the cascode's source (gm + gmb)
+    and the output conductance of the fold source and the pair (source).
+    """
+    passed = gm_cascode / (gm_cascode + source)
+    looking_up = (1 + gm_cascode / source) / gds_cascode + 1 / source
+    return gm_pair * passed, 1 / (gds_load + 1 / looking_up)
 
 
 def folded_loop(values, fold):
     """Loop gain and transimpedance of the folded amplifier.
 
-    The first stage is drawn as it is built: each side's pair current enters its fold node
-    (conductance gm of the cascode, capacitance c_fold), the b side's cascode feeds x1, and
-    the a side's cascode feeds the mirror diode xa, whose output sinks from x1. The driver's
-    gate-drain overlap bridges x1 and g2. The gain load and the pull-up share the bias line
-    po, into which g2 and out couple through their gate-drain capacitance.
+    The first stage is drawn as it is built: the pair's sources share the tail node, each
+    drain enters its fold node, which the fold source and the pair load with their output
+    conductance and the cascode's source takes with gm + gmb, the cascode's own output
+    conductance leading back from its drain. The b side's cascode feeds x1 and the a side's
+    the mirror diode xa, whose output sinks from x1. The driver's gate-drain overlap bridges
+    x1 and g2, and the follower's gate capacitance hangs between g2 and out. The gain load
+    and the pull-up share the bias line po, into which g2 and out couple through their
+    gate-drain capacitance.
     """
-    network = Network(("in", "x1", "g2", "out", "m", "fa", "fb", "xa", "po"))
-    network.capacitor("in", None, values["cdet"] + values["cin"])
+    network = Network(("in", "tail", "fa", "fb", "xa", "x1", "g2", "out", "m", "po"))
+    network.capacitor("in", None, values["cdet"] + fold["c_input"])
     network.resistor("in", "out", values["rf"])
     network.capacitor("in", "out", values["cf"])
 
-    half = values["gm1"] / 2
-    for node, sign in (("fa", -1), ("fb", 1)):
-        network.transconductance(node, "in", sign * half)
-        network.conductance(node, None, fold["gm_cascode"])
-        network.capacitor(node, None, fold["c_fold"])
-    network.transconductance("x1", "fb", fold["gm_cascode"])
-    network.transconductance("xa", "fa", fold["gm_cascode"])
-    network.conductance("xa", None, fold["gm_mirror"])
+    # pair, gate a on in and gate b on the filtered reference
+    for drain, gate in (("fa", "in"), ("fb", None)):
+        if gate:
+            network.transconductance(drain, gate, -fold["gm_pair"], "tail")
+            network.transconductance("tail", gate, fold["gm_pair"], "tail")
+        else:
+            network.transconductance(drain, "tail", fold["gm_pair"])
+            network.transconductance("tail", "tail", -fold["gm_pair"])
+        network.transconductance(drain, "tail", fold["gmb_pair"])
+        network.transconductance("tail", "tail", -fold["gmb_pair"])
+        network.conductance(drain, "tail", fold["gds_pair"])
+    network.capacitor("in", "tail", fold["c_pair"])
+    network.capacitor("in", "fa", fold["c_pair_drain"])
+    network.conductance("tail", None, fold["gds_tail"])
+    network.capacitor("tail", None, fold["c_tail"])
+
+    # fold sources and cascodes
+    for source, drain in (("fa", "xa"), ("fb", "x1")):
+        network.conductance(source, None, fold["gds_fold"] + fold["gm_cascode"])
+        network.capacitor(source, None, fold["c_fold"])
+        network.transconductance(drain, source, fold["gm_cascode"])
+        network.conductance(source, drain, fold["gds_cascode"])
+
+    # mirror load
+    network.conductance("xa", None, fold["gm_mirror"] + fold["gds_mirror"])
     network.capacitor("xa", None, fold["c_mirror"])
     network.transconductance("x1", "xa", -fold["gm_mirror"])
+    network.conductance("x1", None, fold["gds_load"])
+    network.capacitor("x1", "xa", fold["c_load_drain"])
 
-    network.resistor("x1", None, values["r1"])
+    # gain stage and follower
     network.capacitor("x1", None, values["c1"])
     network.capacitor("x1", "g2", fold["bridge"])
     network.transconductance("g2", "x1", -values["gm2"])
     network.resistor("g2", None, values["r2"])
     network.capacitor("g2", None, values["c2"])
+    network.capacitor("g2", "out", fold["c_follower"])
     network.transconductance("out", "g2", values["gmf"])
     network.conductance("out", None, values["gmf"] / values["af"])
     network.capacitor("out", None, values["c_out"])
+
+    # bias line po
     network.conductance("po", None, fold["gm_line"])
     network.capacitor("po", None, fold["c_line"])
     network.capacitor("po", "g2", fold["c_gain_load"])
     network.capacitor("po", "out", fold["c_pull_up"])
     network.transconductance("g2", "po", -fold["gm_gain_load"])
     network.transconductance("out", "po", -fold["gm_pull_up"])
+
+    # compensation
     network.capacitor("out", "m", values["cc"])
     network.resistor("m", "x1", values["rz"])
 
     return tia_result(network, values)
+
+
+def loop_elements(table, corner, point, node, resistor, capacitor, follower_amps, sizes=SIZES):
+    """Small-signal values of the amplifier at its operating point, the follower carrying follower_amps."""
+    name, vdd, vq = corner.name, corner.vdd, node["vq"]
+
+    def at(role, current, vds, vsb=None):
+        return device(table, name, role, current, sizes, vds, vsb)
+
+    pair = at("pair_a", point["pair"], node["fb"] - node["tail"], node["tail"])
+    tail = at("tail", point["tail"], node["tail"])
+    fold = at("fold_b", point["fold"], vdd - node["fb"])
+    cascode = at("casc_b", point["cascode"], node["fb"] - node["x1"], vdd - node["fb"])
+    mirror = at("load_a", point["cascode"], node["xa"])
+    load = at("load_b", point["cascode"], node["x1"])
+    driver = at("driver", point["gain"], node["g2"])
+    gain_load = at("gain_load", point["gain"], vdd - node["g2"])
+    pull_up = at("pull_up", point["pull_up"], vdd - vq)
+    line = at("line_odiode", point["oline"], node["po"])
+    follower = at("follower", follower_amps, vq - (follower_amps - point["pull_up"]) * resistor["rf"])
+
+    # drain junction per um of width; ng = 2 puts the drain between two outer sources, so the
+    # source junction is twice that
+    junction, overlap = JUNCTION_F_PER_UM, OVERLAP_F_PER_UM
+    source_junction = 2 * junction
+    drain = overlap + junction
+
+    af = follower.gm / (follower.gm + follower.gds + pull_up.gds)
+    bridge = overlap * driver.width
+    pull_up_drain = overlap * pull_up.width
+    pull_up_gate = pull_up.cgg - 2 * pull_up_drain
+    pull_up_drain += triode_share(vdd - vq, pull_up.vdsat) * pull_up_gate
+    follower_drain = overlap * follower.width
+
+    values = dict(
+        gm2=driver.gm, r2=1 / (driver.gds + gain_load.gds),
+        c1=driver.cgg - bridge + drain * cascode.width + junction * load.width,
+        c2=junction * (driver.width + gain_load.width) + follower_drain,
+        gmf=follower.gm, af=af,
+        c_out=CLOAD + junction * (pull_up.width + follower.width),
+        cc=capacitor["cc"], rz=resistor["rz"], rf=resistor["rf"], cf=capacitor["cf"], cdet=CDET,
+        cin=pair.cgg / 2 + gate_capacitance(sizes["decap_in"]),
+    )
+    elements = dict(
+        gm_pair=pair.gm, gmb_pair=pair.gmb, gds_pair=pair.gds,
+        c_input=gate_capacitance(sizes["decap_in"]),
+        c_pair=pair.cgg - overlap * pair.width,
+        c_pair_drain=overlap * pair.width,
+        gds_tail=tail.gds,
+        c_tail=pair.cgg - overlap * pair.width + source_junction * 2 * pair.width + drain * tail.width,
+        gds_fold=fold.gds,
+        gm_cascode=cascode.gm + cascode.gmb,
+        gds_cascode=cascode.gds,
+        c_fold=junction * pair.width + drain * fold.width + cascode.cgg + source_junction * cascode.width,
+        gm_mirror=mirror.gm,
+        gds_mirror=mirror.gds,
+        gds_load=load.gds,
+        c_mirror=mirror.cgg + load.cgg - overlap * load.width + junction * mirror.width + drain * cascode.width,
+        c_load_drain=overlap * load.width,
+        bridge=bridge,
+        c_follower=follower.cgg - follower_drain,
+        gm_line=line.gm + line.gds,
+        c_line=(
+            line.cgg + junction * line.width + drain * width(sizes["line_osink"]) + gate_capacitance(sizes["decap_o"])
+            + gain_load.cgg - overlap * gain_load.width + pull_up.cgg - pull_up_drain
+        ),
+        gm_gain_load=gain_load.gm,
+        c_gain_load=overlap * gain_load.width,
+        gm_pull_up=pull_up.gm,
+        c_pull_up=pull_up_drain,
+    )
+    gm1, r1 = first_stage(pair.gm, fold.gds + pair.gds, cascode.gm + cascode.gmb, cascode.gds, load.gds)
+    values |= dict(gm1=gm1, r1=r1)
+    devices = dict(pair=pair, fold=fold, load=load, driver=driver, follower=follower, pull_up=pull_up)
+    return values, elements, devices
 
 
 def predict(table, corner, sizes=SIZES):
@@ -266,70 +576,30 @@ def predict(table, corner, sizes=SIZES):
     name = corner.name
     resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
     capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
-
-    bias = bias_current(table, name, resistor["rb"], sizes)
-    branch = currents(bias, sizes)
-    vq = corner.vdd - branch["reference"] * resistor["rref"]
-    follower_current, region, pull_up_gm, pull_up_gds = pull_up_state(table, name, branch["pull_up"], corner.vdd - vq, sizes)
-    supply = branch["supply"] - branch["pull_up"] + follower_current
-
-    pair = device(table, name, "pair_a", branch["pair"], sizes)
-    fold = device(table, name, "fold_b", branch["fold"], sizes)
-    cascode = device(table, name, "casc_b", branch["cascode"], sizes)
-    load = device(table, name, "load_b", branch["cascode"], sizes)
-    driver = device(table, name, "driver", branch["gain"], sizes)
-    gain_load = device(table, name, "gain_load", branch["gain"], sizes)
-    input_capacitance = pair.cgg / 2 + gate_capacitance(sizes["decap_in"])
+    point, node = operating_point(table, corner, resistor, sizes)
+    vq = node["vq"]
 
     def stage(follower_amps):
-        follower = device(table, name, "follower", follower_amps, sizes)
-        pull_up = device(table, name, "pull_up", branch["pull_up"], sizes)
-        line = device(table, name, "line_odiode", branch["bias"], sizes)
-        looking_up = cascode.gm / cascode.gds / (fold.gds + pair.gds)
-        r1 = 1 / (load.gds + 1 / looking_up)
-        af = follower.gm / (follower.gm + follower.gds + pull_up_gds)
-        drain = OVERLAP_F_PER_UM + JUNCTION_F_PER_UM
-        bridge = OVERLAP_F_PER_UM * driver.width
-        c1 = driver.cgg - bridge + drain * (load.width + cascode.width)
-        r2 = 1 / (driver.gds + gain_load.gds)
-        follower_drain = OVERLAP_F_PER_UM * follower.width
-        c2 = drain * gain_load.width + JUNCTION_F_PER_UM * driver.width + follower_drain + (1 - af) * (follower.cgg - follower_drain)
-        c_out = CLOAD + JUNCTION_F_PER_UM * pull_up.width
-        values = dict(
-            gm1=pair.gm, r1=r1, c1=c1, gm2=driver.gm, r2=r2, c2=c2, gmf=follower.gm, af=af, c_out=c_out,
-            cc=capacitor["cc"], rz=resistor["rz"], rf=resistor["rf"], cf=capacitor["cf"], cdet=CDET, cin=input_capacitance,
-        )
-        mirror = device(table, name, "load_a", branch["cascode"], sizes)
-        fold_model = dict(
-            gm_cascode=cascode.gm,
-            c_fold=drain * (fold.width + pair.width) + cascode.cgg,
-            gm_mirror=mirror.gm,
-            c_mirror=2 * mirror.cgg + drain * cascode.width,
-            bridge=bridge,
-            # the pull-up and gain load hang on one bias line, which their drains couple into
-            gm_line=line.gm,
-            c_line=pull_up.cgg + gain_load.cgg + gate_capacitance(sizes["decap_o"]),
-            gm_gain_load=gain_load.gm,
-            c_gain_load=OVERLAP_F_PER_UM * gain_load.width,
-            gm_pull_up=pull_up_gm,
-            c_pull_up=OVERLAP_F_PER_UM * pull_up.width + (pull_up.cgg / 2 if region == "triode" else 0.0),
-        )
-        return folded_loop(values, fold_model), follower
+        values, elements, devices = loop_elements(table, corner, point, node, resistor, capacitor, follower_amps, sizes)
+        return folded_loop(values, elements), devices
 
-    small, follower = stage(follower_current)
+    small, devices = stage(point["pull_up"])
     if small.margin.verdict != "single":
         raise SizingError(f"the predicted loop gain at {name} crosses unity {small.margin.verdict} times")
-    full, _ = stage(follower_current + FULL_STEP / 2 / resistor["rf"])
+    full, _ = stage(point["pull_up"] + FULL_STEP / 2 / resistor["rf"])
     try:
         small_overshoot, full_overshoot = small.step().overshoot, full.step().overshoot
     except LoopError as error:
         raise SizingError(f"the predicted closed loop at {name} is not stable: {error}") from None
     pair_q = small.pair()
+    pair, fold, load, driver = devices["pair"], devices["fold"], devices["load"], devices["driver"]
+    pull_up = devices["pull_up"]
+    input_capacitance = pair.cgg / 2 + gate_capacitance(sizes["decap_in"])
 
     # noise: Rf, the pair and its fold sources and loads, the filtered reference
     kt = BOLTZMANN * (corner.temp + ZERO_CELSIUS)
     en2 = 2 * 4 * kt * GAMMA / pair.gm * (1 + (fold.gm + load.gm) / pair.gm)
-    reference_sink = device(table, name, "ref_sink", branch["reference"], sizes)
+    reference_sink = device(table, name, "ref_sink", point["reference"], sizes, node["vref"])
     raw = 4 * kt * resistor["rref"] + 4 * kt * GAMMA * reference_sink.gm * resistor["rref"] ** 2
     decap = gate_capacitance(sizes["decap_r"])
     omega = 2 * math.pi * NOISE_FREQUENCY
@@ -338,8 +608,9 @@ def predict(table, corner, sizes=SIZES):
     noise = math.sqrt(4 * kt / resistor["rf"] + (en2 + filtered) * admittance2)
 
     # range: the driver reaches its saturation edge with the follower at the bottom of the swing
-    bottom = device(table, name, "follower", follower_current + FULL_STEP / resistor["rf"], sizes)
-    range_v = vq - driver.vdsat - bottom.vgs
+    bottom_current = point["pull_up"] + FULL_STEP / resistor["rf"]
+    bottom = gate_voltage(table, name, "follower", bottom_current, vq - FULL_STEP, sizes)
+    range_v = vq - driver.vdsat - bottom
 
     # supply rejection at 1 MHz. In candidate B, OUT follows VREF, which follows VDD through the
     # reference filter. Candidate A keeps its levels on ground, and the ripple that reaches its
@@ -349,12 +620,12 @@ def predict(table, corner, sizes=SIZES):
     psrr_a = 20 * math.log10(abs(small.loop.response(PSRR_FREQUENCY)))
 
     return {
-        "bias_ua": bias * 1e6,
-        "tail_ua": branch["tail"] * 1e6,
-        "fold_ua": branch["fold"] * 1e6,
-        "cascode_ua": branch["cascode"] * 1e6,
-        "gain_stage_ua": branch["gain"] * 1e6,
-        "loop_gain_dc": abs(small.loop.dc),
+        "bias_ua": point["bias"] * 1e6,
+        "tail_ua": point["tail"] * 1e6,
+        "fold_ua": point["fold"] * 1e6,
+        "cascode_ua": point["cascode"] * 1e6,
+        "gain_stage_ua": point["gain"] * 1e6,
+        "loop_gain_dc": abs(small.loop.response(LOOP_FREQUENCY)),
         "zt_kohm": small.zt_1mhz / 1e3,
         "bw_mhz": small.bandwidth / 1e6,
         "pm_deg": small.margin.degrees,
@@ -363,16 +634,16 @@ def predict(table, corner, sizes=SIZES):
         "overshoot_small_pct": small_overshoot,
         "overshoot_full_pct": full_overshoot,
         "in_pa": noise * 1e12,
-        "idd_ma": supply * 1e3,
+        "idd_ma": point["supply"] * 1e3,
         "range_v": range_v,
         "vq_v": vq,
-        "pullup_ua": follower_current * 1e6,
-        "pullup_region": region,
+        "pullup_ua": point["pull_up"] * 1e6,
+        "pullup_region": "triode" if corner.vdd - vq < pull_up.vdsat else "saturation",
         "psrr_db": psrr,
         "psrr_a_db": psrr_a,
         "gm1_ms": pair.gm * 1e3,
         "gm2_ms": driver.gm * 1e3,
-        "gmf_ms": follower.gm * 1e3,
+        "gmf_ms": devices["follower"].gm * 1e3,
     }
 
 
