@@ -16,6 +16,7 @@ from huiprimitives.design.loop import (
     overshoot,
     step,
     tia_loop,
+    tia_network,
 )
 from huiprimitives.errors import ParameterError
 
@@ -384,3 +385,23 @@ def test_garbled_transfer_raises():
         bandwidth(Rational([1], [0, 1]))
     with pytest.raises(LoopError, match="never 3 dB down"):
         bandwidth(Rational([1, 1], [1]))
+
+
+@pytest.mark.parametrize("frequency", [0.0, 1e4, 1e7, 3e8])
+def test_network_at_one_frequency_agrees_with_its_polynomials(frequency):
+    values = dict(gm1=1e-3, r1=1e6, c1=1e-13, gm2=1e-3, r2=1e5, c2=1e-13, gmf=1e-3, af=0.9, c_out=1e-12,
+                  cc=1e-12, rz=1e3, rf=5e3, cf=1e-14, cdet=1e-12, cin=1e-13)
+    network = tia_network(**values)
+    found = tia_loop(**values)
+    assert network.return_ratio_at("in", "out", frequency) == pytest.approx(complex(found.loop.response(frequency)), rel=1e-9)
+    assert network.impedances(frequency, "out")["in"] == pytest.approx(complex(found.transimpedance.response(frequency)), rel=1e-9)
+
+
+def test_impedances_of_a_divider_by_hand():
+    # 1 A into a of a 1 k / 3 k chain to ground puts 4 kV on a and 3 kV on b; into b, 3 kV on both
+    network = Network(("a", "b"))
+    network.resistor("a", "b", 1e3)
+    network.resistor("b", None, 3e3)
+    network.conductance("a", None, 0.0)
+    assert network.impedances(0, "b") == pytest.approx({"a": 3e3, "b": 3e3})
+    assert network.impedances(0, "a")["a"] == pytest.approx(4e3)

@@ -211,3 +211,53 @@ def test_committed_sizing_is_the_generator_output(tmp_path):
     output = tmp_path / "sipm_tia.toml"
     assert sipm_tia.main(["--output", str(output)]) == 0
     assert output.read_text() == (Path(__file__).parents[1] / "design" / "sipm_tia.toml").read_text()
+
+
+# corrected elements
+
+def square_law_table(tmp_path):
+    # vgs = 0.3 + 0.2 sqrt(density), one row per gm/id; the slope of the rows bends like moderate inversion
+    header = "corner,device,l_um,gm_id_per_v,id_ua_per_um,vgs_v,vth_v,vdsat_v,gm_gds,gds_id_per_v,cgg_ff_per_um,ft_ghz,gmb_gm,gamma,fknee_mhz"
+    rows = [
+        f"tt,sg13_lv_nmos,1.0,{1 / (0.1 * math.sqrt(density)):.6g},{density},{0.3 + 0.2 * math.sqrt(density):.6f},0.3,0.1,30,0.05,2.5,1,0,0.6667,0"
+        for density in (1, 4, 9, 16, 25)
+    ]
+    path = tmp_path / "square.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return device_tables.load(path)
+
+
+def test_gate_voltage_follows_the_bend_between_rows(tmp_path):
+    # a straight line in ln(density) between the rows at 4 and 9 uA/um gives 0.810 V at 6.25 uA/um
+    table = square_law_table(tmp_path)
+    assert sipm_tia.at_density(table, "tt", "bias_diode", 6.25)["vgs_v"] == pytest.approx(0.8, abs=0.002)
+    assert sipm_tia.density_at(table, "tt", "bias_diode", 0.8, None) == pytest.approx(6.25, rel=0.01)
+
+
+@pytest.mark.parametrize("loop, departure", [(2000, 0.0), (94.29, -0.01), (1, -0.49975)])
+def test_gain_departure_by_hand(loop, departure):
+    # T = 94.29 puts T / (1 + T) at 0.99 times 2000 / 2001
+    assert sipm_tia.gain_departure(loop, 2000) == pytest.approx(departure, abs=2e-5)
+
+
+def test_drain_noise_by_hand():
+    row = {"gm_id_per_v": 10.0, "gamma": 0.8, "fknee_mhz": 2.5}
+    found = sipm_tia.Device("pair_a", 1e-3, row, 100.0)
+    kt = sipm_tia.BOLTZMANN * 300
+    assert found.noise(kt, 10e6) == pytest.approx(4 * kt * 0.8 * 10e-3 * 1.25, rel=1e-12)
+
+
+def test_filtered_reference_by_hand():
+    # Rref = Rflt = R and omega C R = 1: the decap takes 1 / |2 - j|^2 = 1/5 of (4kT R + 4kT R)
+    kt, resistance, frequency = 4.1e-21, 10e3, 1e6
+    decap = 1 / (2 * math.pi * frequency * resistance)
+    found = sipm_tia.filtered_reference(kt, 4 * kt / resistance, resistance, 0.0, resistance, decap, frequency)
+    assert found == pytest.approx(8 * kt * resistance / 5, rel=1e-9)
+
+
+def test_range_ends_where_the_loop_gain_is_near_one_hundred():
+    table = device_tables.load(device_tables.TABLE)
+    predicted = sipm_tia.predict(table, BY_NAME["tt"])
+    assert 80 < predicted["range_loop_gain"] < 110
+    assert predicted["range_driver_vds_v"] < predicted["range_driver_vdsat_v"]
+    assert predicted["range_follower_vsd_v"] == pytest.approx(predicted["vq_v"] - predicted["range_v"], abs=1e-9)

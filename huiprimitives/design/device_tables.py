@@ -16,22 +16,38 @@ RUNS = Path("/tmp/runs/device_tables")
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-LENGTHS_UM = (0.13, 0.3, 0.5, 1.0)
+LENGTHS_UM = (0.13, 0.3, 1.0)
 WIDTH_UM = 10.0
 FINGERS = 2
-GM_ID_PER_V = (3, 4, 5, 8, 10, 12, 15, 18, 20, 22, 24)
+# the 1 um units are drawn with 2 um (nmos) and 4 um (pmos) fingers, whose threshold sits
+# about 12 mV above that of 5 um fingers, so their lengths are swept at the unit's own width
+UNIT_WIDTH_UM = {("sg13_lv_nmos", 1.0): 4.0, ("sg13_lv_pmos", 1.0): 8.0}
+GM_ID_PER_V = (3, 4, 5, 6, 7, 8, 10, 12, 15, 18, 20, 22, 24)
 
 # drain voltages of the sweeps, each corner adding its own vdd/2; the low ones hold the
 # folded pair, the fold sources and the follower's pull-up, which sit well below vdd/2
-DRAIN_V = (0.1, 0.15, 0.2, 0.3, 0.4, 0.8, 1.0, 1.2)
+DRAIN_V = (0.1, 0.15, 0.2, 0.3, 0.4, 0.5, 0.8, 1.0, 1.2)
+# the driver goes deep into triode at the end of the output range
+TRIODE_DRAIN_V = (0.02, 0.05)
 # source-bulk voltages of the sweeps besides 0, for the pair on its tail and the cascodes
 SOURCE_V = (0.3, 0.6)
+
+# sweeps by device and length: drain voltages at vsb = 0, and source-bulk voltages.
+# Only the pair (nmos 0.13), the wide bias device on rb (nmos 1.0) and the cascodes
+# (pmos 0.3) sit above their bulk, and only the driver (nmos 0.13) goes below 0.1 V.
+SWEEPS = {
+    ("sg13_lv_nmos", 0.13): (TRIODE_DRAIN_V + DRAIN_V, (0.0, *SOURCE_V)),
+    ("sg13_lv_nmos", 1.0): (DRAIN_V, (0.0, 0.3)),
+    ("sg13_lv_pmos", 0.13): (DRAIN_V, (0.0,)),
+    ("sg13_lv_pmos", 0.3): (DRAIN_V, (0.0, *SOURCE_V)),
+    ("sg13_lv_pmos", 1.0): (DRAIN_V, (0.0,)),
+}
 
 # 1 mV steps from 0 V to VDD, so the point count is fixed by the supply
 STEP_V = 0.001
 
 # the model's operating-point values read on every sweep point
-QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol", "fug")
+QUANTITIES = ("ids", "gm", "gds", "gmb", "vth", "vdss", "cgg", "cgsol", "cgdol", "fug", "sid", "fknee")
 
 KEYS = ("corner", "device", "l_um", "vds_v", "vsb_v", "gm_id_per_v")
 # a table without drain or source-bulk voltages holds one sweep, taken for every bias
@@ -46,6 +62,8 @@ FIGURES = (
     "cgg_ff_per_um",
     "ft_ghz",
     "gmb_gm",
+    "gamma",
+    "fknee_mhz",
 )
 COLUMNS = KEYS + FIGURES
 TEXT_COLUMNS = ("corner", "device")
@@ -56,6 +74,7 @@ FT_AGREEMENT = 1e-3
 # q/k in K/V, so that q/kT = THERMAL_LIMIT / T bounds gm/Id from above (n = 1)
 THERMAL_LIMIT = 11604.5
 ZERO_CELSIUS = 273.15
+BOLTZMANN = 1.380649e-23
 
 
 class DeviceTableError(RuntimeError):
@@ -71,26 +90,48 @@ class Table:
 
 # simulation
 
-def drain_levels(corner):
-    """Drain voltages of the sweeps at a corner, rising."""
-    return tuple(sorted({*DRAIN_V, round(corner.vdd / 2, 6)}))
+def drain_levels(corner, device=None, length=None, vsb=0.0):
+    """Drain voltages of the sweeps at a corner, rising; of one device and length when given."""
+    drains = DRAIN_V
+    if device is not None:
+        sweep, sources = SWEEPS[device, length]
+        if vsb not in sources:
+            return ()
+        drains = sweep if vsb == 0 else DRAIN_V
+    return tuple(sorted({*drains, round(corner.vdd / 2, 6)}))
 
 
-def source_levels():
+def source_levels(device=None, length=None):
+    if device is not None:
+        return SWEEPS[device, length][1]
     return (0.0, *SOURCE_V)
 
 
-def instance(device, index, level=0):
+def conditions(corner, vsb):
+    """(device, length, vds) of every sweep at one source-bulk voltage."""
+    return [
+        (device, length, vds)
+        for device in DEVICES for length in LENGTHS_UM if (device, length) in SWEEPS
+        for vds in drain_levels(corner, device, length, vsb)
+    ]
+
+
+def sweep_width(device, length):
+    return UNIT_WIDTH_UM.get((device, length), WIDTH_UM)
+
+
+def instance(device, index):
     prefix = "xn" if device.endswith("nmos") else "xp"
-    return f"{prefix}{level}_{index}"
+    return f"{prefix}{index}"
 
 
-def vector(device, index, quantity, level=0):
-    return f"@n.{instance(device, index, level)}.n{device}[{quantity}]"
+def vector(device, index, quantity):
+    return f"@n.{instance(device, index)}.n{device}[{quantity}]"
 
 
 def deck(corner, vsb=0.0, data="sweep.txt"):
-    biases = [(vds, vsb) for vds in drain_levels(corner)]
+    found = conditions(corner, vsb)
+    drains = sorted({vds for _, _, vds in found})
     lines = [
         f"* device tables, corner {corner.name}, vsb {vsb:g} V",
         f".lib {MODELS}/cornerMOSlv.lib {corner.mos}",
@@ -98,27 +139,19 @@ def deck(corner, vsb=0.0, data="sweep.txt"):
         "",
         "* gate and drain ride on the source, the pmos ones with the opposite sign, bulk at ground",
         "vsweep gn 0 0",
+        f"vsn sn 0 {vsb:.6g}",
+        "egn gn_s sn gn 0 1",
+        f"vsp sp 0 {-vsb:.6g}",
+        "egp gp_s sp gn 0 -1",
     ]
-    for level, (vds, vsb) in enumerate(biases):
-        lines += [
-            f"vsn{level} sn{level} 0 {vsb:.6g}",
-            f"egn{level} gn{level} sn{level} gn 0 1",
-            f"vdn{level} dn{level} sn{level} {vds:.6g}",
-            f"vsp{level} sp{level} 0 {-vsb:.6g}",
-            f"egp{level} gp{level} sp{level} gn 0 -1",
-            f"vdp{level} dp{level} sp{level} {-vds:.6g}",
-        ]
-    for level in range(len(biases)):
-        for index, length in enumerate(LENGTHS_UM):
-            for device in DEVICES:
-                kind = "n" if device.endswith("nmos") else "p"
-                nodes = f"d{kind}{level} g{kind}{level} s{kind}{level} 0"
-                lines.append(f"{instance(device, index, level)} {nodes} {device} w={WIDTH_UM:g}u l={length:g}u ng={FINGERS}")
+    for level, vds in enumerate(drains):
+        lines += [f"vdn{level} dn{level} sn {vds:.6g}", f"vdp{level} dp{level} sp {-vds:.6g}"]
+    for index, (device, length, vds) in enumerate(found):
+        kind = "n" if device.endswith("nmos") else "p"
+        nodes = f"d{kind}{drains.index(vds)} g{kind}_s s{kind} 0"
+        lines.append(f"{instance(device, index)} {nodes} {device} w={sweep_width(device, length):g}u l={length:g}u ng={FINGERS}")
 
-    names = [
-        vector(device, index, quantity, level)
-        for level in range(len(biases)) for index in range(len(LENGTHS_UM)) for device in DEVICES for quantity in QUANTITIES
-    ]
+    names = [vector(device, index, quantity) for index, (device, _, _) in enumerate(found) for quantity in QUANTITIES]
     lines += [
         "",
         ".control",
@@ -153,20 +186,24 @@ def simulate_corner(corner, folder, timeout=600):
         (folder / name).write_text(text)
         spice.run(folder, name, [], timeout=timeout)
         columns = read_sweep(data, names, corner)
-        for level, vds in enumerate(drain_levels(corner)):
-            for device in DEVICES:
-                for index, length in enumerate(LENGTHS_UM):
-                    values = {quantity: columns[vector(device, index, quantity, level).lower()] for quantity in QUANTITIES}
-                    values["vgs"] = columns["v-sweep"]
-                    sweeps[device, length, vds, vsb] = values
+        for index, (device, length, vds) in enumerate(conditions(corner, vsb)):
+            values = {quantity: columns[vector(device, index, quantity).lower()] for quantity in QUANTITIES}
+            values["vgs"] = columns["v-sweep"]
+            values["width"] = sweep_width(device, length)
+            sweeps[device, length, vds, vsb] = values
     return sweeps
 
 
 # figures
 
-def figures(values):
-    """Table figures on every sweep point, per um of width where a figure scales with it."""
+def figures(values, temp):
+    """Table figures on every sweep point, per um of width where a figure scales with it.
+
+    gamma is the channel's thermal noise over 4 kT gm, and fknee_mhz the frequency where the
+    flicker noise equals it, both as the kit model gives them at the bias point.
+    """
     ids, gm, gds = values["ids"], values["gm"], values["gds"]
+    kt = BOLTZMANN * (temp + ZERO_CELSIUS)
     cgg = values["cgg"] + values["cgsol"] + values["cgdol"]
 
     # near vgs = 0 in the cold corners the channel current is a few 10 fA and gm can come out
@@ -174,15 +211,17 @@ def figures(values):
     with np.errstate(divide="ignore", invalid="ignore"):
         return {
             "gm_id_per_v": gm / ids,
-            "id_ua_per_um": ids / WIDTH_UM * 1e6,
+            "id_ua_per_um": ids / values["width"] * 1e6,
             "vgs_v": values["vgs"],
             "vth_v": values["vth"],
             "vdsat_v": values["vdss"],
             "gm_gds": gm / gds,
             "gds_id_per_v": gds / ids,
-            "cgg_ff_per_um": cgg / WIDTH_UM * 1e15,
+            "cgg_ff_per_um": cgg / values["width"] * 1e15,
             "ft_ghz": gm / (2 * math.pi * cgg) / 1e9,
             "gmb_gm": values["gmb"] / gm,
+            "gamma": values["sid"] / (4 * kt * gm),
+            "fknee_mhz": values["fknee"] / 1e6,
             "fug_ghz": values["fug"] / 1e9,
             "gm": gm,
             "gds": gds,
@@ -230,18 +269,17 @@ def build(folder=RUNS, corners=CORNERS, progress=None):
     for corner in corners:
         started = time.monotonic()
         sweeps = simulate_corner(corner, folder)
-        for vds, vsb in ((vds, vsb) for vsb in source_levels() for vds in drain_levels(corner)):
-            for device in DEVICES:
-                for length in LENGTHS_UM:
-                    try:
-                        found, skipped = at_gm_id(figures(sweeps[device, length, vds, vsb]), GM_ID_PER_V, corner.temp)
-                    except DeviceTableError as error:
-                        raise DeviceTableError(f"{corner.name} {device} l={length:g} vds={vds:g} vsb={vsb:g}: {error}") from None
-                    if skipped:
-                        missed.append((corner.name, device, length, vds, vsb, skipped))
-                    for target, row in found.items():
-                        check_ft(corner, device, length, row)
-                        rows.append({"corner": corner.name, "device": device, "l_um": length, "vds_v": vds, "vsb_v": vsb, **row})
+        for vsb in source_levels():
+            for device, length, vds in conditions(corner, vsb):
+                try:
+                    found, skipped = at_gm_id(figures(sweeps[device, length, vds, vsb], corner.temp), GM_ID_PER_V, corner.temp)
+                except DeviceTableError as error:
+                    raise DeviceTableError(f"{corner.name} {device} l={length:g} vds={vds:g} vsb={vsb:g}: {error}") from None
+                if skipped:
+                    missed.append((corner.name, device, length, vds, vsb, skipped))
+                for target, row in found.items():
+                    check_ft(corner, device, length, row)
+                    rows.append({"corner": corner.name, "device": device, "l_um": length, "vds_v": vds, "vsb_v": vsb, **row})
         if progress:
             progress(f"{corner.name}: {time.monotonic() - started:.1f} s")
     return rows, missed
@@ -259,9 +297,15 @@ def check_ft(corner, device, length, row):
 def csv_text(rows, missed, corners=CORNERS):
     lines = [
         f"# generated by {COMMAND}; do not edit",
-        f"# ngspice operating points of sg13_lv_nmos and sg13_lv_pmos, w={WIDTH_UM:g}u ng={FINGERS}",
+        f"# ngspice operating points of sg13_lv_nmos and sg13_lv_pmos, w={WIDTH_UM:g}u ng={FINGERS}, l=1u at "
+        + " and ".join(f"w={width:g}u for {device}" for (device, _), width in UNIT_WIDTH_UM.items()),
         f"# vds is the drain voltage (magnitude) of the sweep: {' '.join(f'{value:g}' for value in DRAIN_V)} V and vdd/2",
         f"# vsb is the source-bulk voltage (magnitude): 0 and {' '.join(f'{value:g}' for value in SOURCE_V)} V",
+        *(
+            f"# {device} l={length:g}: vds {' '.join(f'{value:g}' for value in drains)} V and vdd/2 at vsb 0, vsb {' '.join(f'{value:g}' for value in sources)} V"
+            for (device, length), (drains, sources) in SWEEPS.items()
+        ),
+        "# gamma is the thermal drain noise over 4 kT gm, fknee the frequency where the flicker noise equals it",
         "# id is the channel current (ids). vgs, vth and vdsat are magnitudes, and vth and vdsat (vdss) are the model's own at the bias point",
         "# cgg is the total gate capacitance (intrinsic and overlap), ft = gm / (2 pi cgg)",
         "# gmb_gm is gmb/gm at the bias point",

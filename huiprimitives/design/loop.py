@@ -396,6 +396,30 @@ class Network:
                 matrix[row][column] = coefficients
         return matrix
 
+    def admittance(self, frequency):
+        """Y at s = j 2 pi f as a complex matrix, frequency in Hz (0 for DC)."""
+        s = 2j * math.pi * frequency
+        matrix = np.zeros((len(self.nodes), len(self.nodes)), dtype=complex)
+        for (row, column), coefficients in self.entries.items():
+            matrix[row, column] = P.polyval(s, coefficients)
+        return matrix
+
+    def impedances(self, frequency, probe):
+        """v(probe) per unit current driven into each node, by node name, at one frequency."""
+        row = np.linalg.solve(self.admittance(frequency).T, np.eye(len(self.nodes))[self._node(probe, ground=False)])
+        return {node: complex(row[k]) for node, k in self.index.items()}
+
+    def return_ratio_at(self, row, column, frequency):
+        """The loop gain of return_ratio at one frequency, without forming the polynomials."""
+        key = self._node(row, ground=False), self._node(column, ground=False)
+        matrix = self.admittance(frequency)
+        entry = matrix[key]
+        if entry == 0:
+            raise ParameterError("break", (row, column), "an entry of the node matrix that is not zero")
+        broken = matrix.copy()
+        broken[key] = 0
+        return complex(np.linalg.det(matrix) / np.linalg.det(broken) - 1)
+
     @staticmethod
     def _cofactor(matrix, row, column):
         minor = [line[:column] + line[column + 1:] for k, line in enumerate(matrix) if k != row]

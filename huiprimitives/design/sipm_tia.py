@@ -4,6 +4,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from . import device_tables
 from .corners import BY_NAME, CORNERS
 from .loop import LoopError, Network, tia_result
@@ -36,7 +38,6 @@ NOISE_FREQUENCY = 10e6
 PSRR_FREQUENCY = 1e6
 # the loop bench's lowest frequency, where loop_gain_dc is read
 LOOP_FREQUENCY = 10e3
-GAMMA = 2 / 3
 # gate-drain overlap and drain junction capacitance per um of width, read once from the kit
 # model's operating point of this design at tt (cgdol and cjd of the driver, follower,
 # pull-up and cascodes agree within 25 %)
@@ -83,16 +84,26 @@ def cmim_farads(size, corner):
     return unit * CMIM_FACTOR[corner.cap] * size["units"]
 
 
+# rows by table, corner, device and length; the table is kept with its rows so that its id
+# is not taken by another table while the entry lives
+_ROWS = {}
+
+
 def condition_rows(table, corner, role, sizes=SIZES):
     """Device table rows of a role's device and length at a corner, by sweep (vds, vsb), each list rising in current density."""
     size = sizes[role]
+    key = (id(table), corner, DEVICE[role], round(size["l"], 6))
+    if key in _ROWS and _ROWS[key][0] is table:
+        return _ROWS[key][1]
     levels = {}
     for row in table.rows:
         if row["corner"] == corner and row["device"] == DEVICE[role] and math.isclose(row["l_um"], size["l"], abs_tol=1e-6):
             levels.setdefault((row["vds_v"], row["vsb_v"]), []).append(row)
     if not levels:
         raise SizingError(f"no device table rows for {role} ({DEVICE[role]}, l = {size['l']} um) at {corner}")
-    return {level: sorted(rows, key=lambda row: row["id_ua_per_um"]) for level, rows in levels.items()}
+    found = {level: sorted(rows, key=lambda row: row["id_ua_per_um"]) for level, rows in levels.items()}
+    _ROWS[key] = (table, found)
+    return found
 
 
 def between(values, wanted):
@@ -145,7 +156,45 @@ def level_at_density(rows, density, role, corner):
         return dict(rows[upper])
     low, high = rows[upper - 1], rows[upper]
     share = (math.log(density) - math.log(low["id_ua_per_um"])) / (math.log(high["id_ua_per_um"]) - math.log(low["id_ua_per_um"]))
-    return blend(low, high, share)
+    row = blend(low, high, share)
+    row["vgs_v"] = segment_vgs(rows, upper, math.log(density))
+    return row
+
+
+def log_density(row):
+    return math.log(row["id_ua_per_um"])
+
+
+def row_slope(rows, index):
+    """dVgs / d ln(density) at a row, from the secants on either side weighted by the far span.
+
+    In moderate inversion Vgs bends away from a straight line in ln(density). A straight
+    line between rows at gm/Id 8 and 5 put the bias diode's Vgs 9.5 mV high at fast_hot,
+    which moved the beta multiplier's current by 5 %.
+    """
+    secants = []
+    for low, high in ((index - 1, index), (index, index + 1)):
+        if 0 <= low and high < len(rows):
+            span = log_density(rows[high]) - log_density(rows[low])
+            secants.append((span, (rows[high]["vgs_v"] - rows[low]["vgs_v"]) / span))
+    if len(secants) == 1:
+        return secants[0][1]
+    (before, left), (after, right) = secants
+    return (after * left + before * right) / (before + after)
+
+
+def segment_vgs(rows, upper, x):
+    """Vgs at x = ln(density) on the cubic between rows upper - 1 and upper."""
+    low, high = rows[upper - 1], rows[upper]
+    start, span = log_density(low), log_density(high) - log_density(low)
+    rise = high["vgs_v"] - low["vgs_v"]
+    # slopes held within three times the secant keep the cubic rising through the segment
+    first, last = (min(max(row_slope(rows, index), 0.0), 3 * rise / span) for index in (upper - 1, upper))
+    t = (x - start) / span
+    return (
+        low["vgs_v"] * (2 * t**3 - 3 * t**2 + 1) + high["vgs_v"] * (3 * t**2 - 2 * t**3)
+        + span * (first * (t**3 - 2 * t**2 + t) + last * (t**3 - t**2))
+    )
 
 
 def at_density(table, corner, role, density, sizes=SIZES, vds=None, vsb=None):
@@ -170,9 +219,14 @@ def level_density(rows, vgs):
         # past the strongest row the current follows the square law from its threshold
         return highest["id_ua_per_um"] * ((vgs - highest["vth_v"]) / (highest["vgs_v"] - highest["vth_v"])) ** 2
     upper = next(index for index, row in enumerate(rows) if row["vgs_v"] >= vgs)
-    low, high = rows[upper - 1], rows[upper]
-    share = (vgs - low["vgs_v"]) / (high["vgs_v"] - low["vgs_v"])
-    return math.exp(math.log(low["id_ua_per_um"]) + share * math.log(high["id_ua_per_um"] / low["id_ua_per_um"]))
+    low, high = log_density(rows[upper - 1]), log_density(rows[upper])
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if segment_vgs(rows, upper, middle) < vgs:
+            low = middle
+        else:
+            high = middle
+    return math.exp(0.5 * (low + high))
 
 
 def density_at(table, corner, role, vgs, vds, sizes=SIZES, vsb=None):
@@ -226,6 +280,10 @@ class Device:
     @property
     def vgs(self):
         return self.row["vgs_v"]
+
+    def noise(self, kt, frequency):
+        """Drain noise current in A^2/Hz, thermal and flicker, as the kit model gives them at this bias."""
+        return 4 * kt * self.row["gamma"] * self.gm * (1 + self.row["fknee_mhz"] * 1e6 / frequency)
 
 
 def device(table, corner, role, current, sizes=SIZES, vds=None, vsb=None):
@@ -424,7 +482,12 @@ def first_stage(gm_pair, source, gm_cascode, gds_cascode, gds_load):
 
 
 def folded_loop(values, fold):
-    """Loop gain and transimpedance of the folded amplifier.
+    """Loop gain and transimpedance of the folded amplifier."""
+    return tia_result(folded_network(values, fold), values)
+
+
+def folded_network(values, fold):
+    """Node equations of the folded amplifier.
 
     The first stage is drawn as it is built: the pair's sources share the tail node, each
     drain enters its fold node, which the fold source and the pair load with their output
@@ -492,13 +555,18 @@ def folded_loop(values, fold):
     # compensation
     network.capacitor("out", "m", values["cc"])
     network.resistor("m", "x1", values["rz"])
+    return network
 
-    return tia_result(network, values)
 
+def loop_elements(table, corner, point, node, resistor, capacitor, follower_amps, sizes=SIZES, output=None):
+    """Small-signal values of the amplifier at its operating point, the follower carrying follower_amps.
 
-def loop_elements(table, corner, point, node, resistor, capacitor, follower_amps, sizes=SIZES):
-    """Small-signal values of the amplifier at its operating point, the follower carrying follower_amps."""
+    Without output the follower sits where follower_amps less the pull-up current, drawn
+    through Rf, puts OUT, and the pull-up at rest; with it both sit at that output voltage.
+    """
     name, vdd, vq = corner.name, corner.vdd, node["vq"]
+    follower_vds = vq - (follower_amps - point["pull_up"]) * resistor["rf"] if output is None else output
+    vq = vq if output is None else output
 
     def at(role, current, vds, vsb=None):
         return device(table, name, role, current, sizes, vds, vsb)
@@ -513,7 +581,7 @@ def loop_elements(table, corner, point, node, resistor, capacitor, follower_amps
     gain_load = at("gain_load", point["gain"], vdd - node["g2"])
     pull_up = at("pull_up", point["pull_up"], vdd - vq)
     line = at("line_odiode", point["oline"], node["po"])
-    follower = at("follower", follower_amps, vq - (follower_amps - point["pull_up"]) * resistor["rf"])
+    follower = at("follower", follower_amps, follower_vds)
 
     # drain junction per um of width; ng = 2 puts the drain between two outer sources, so the
     # source junction is twice that
@@ -567,8 +635,190 @@ def loop_elements(table, corner, point, node, resistor, capacitor, follower_amps
     )
     gm1, r1 = first_stage(pair.gm, fold.gds + pair.gds, cascode.gm + cascode.gmb, cascode.gds, load.gds)
     values |= dict(gm1=gm1, r1=r1)
-    devices = dict(pair=pair, fold=fold, load=load, driver=driver, follower=follower, pull_up=pull_up)
+    devices = dict(
+        pair=pair, tail=tail, fold=fold, cascode=cascode, mirror=mirror, load=load, driver=driver,
+        gain_load=gain_load, follower=follower, pull_up=pull_up,
+    )
     return values, elements, devices
+
+
+def bias_noise(table, corner, point, node, resistor, frequency, sizes=SIZES):
+    """Noise voltages in V^2/Hz of the bias lines nb, pb and nd at one frequency.
+
+    The beta multiplier is solved on its three nodes nb, pb and the wide device's source,
+    with every device's drain noise, Rb's, and the gate capacitance on nb and pb; its own
+    loop gain of about 1/2 doubles the noise on nb. The nd line adds the noise of its
+    source and diode to what pb drives through the source.
+    """
+    name, vdd = corner.name, corner.vdd
+    kt = BOLTZMANN * (corner.temp + ZERO_CELSIUS)
+    omega = 2 * math.pi * frequency
+    bias, rb = point["bias"], resistor["rb"]
+
+    def at(role, current, vds, vsb=None):
+        return device(table, name, role, current, sizes, vds, vsb)
+
+    diode = at("bias_diode", point["bias_diode"], node["nb"])
+    mirror = at("bias_mirror", point["bias_diode"], vdd - node["nb"])
+    pdiode = at("bias_pdiode", bias, node["pb"])
+    wide = at("bias_wide", bias, vdd - node["pb"] - bias * rb, bias * rb)
+    source = at("line_nsource", point["line"], vdd - node["nd"])
+    on_nb = diode.cgg + sum(
+        at(role, point[key], vds).cgg
+        for role, key, vds in (
+            ("ref_sink", "reference", node["vref"]),
+            ("line_psink", "pline", vdd - node["pd"]),
+            ("line_osink", "oline", vdd - node["po"]),
+        )
+    )
+    on_pb = pdiode.cgg + mirror.cgg + source.cgg
+
+    # nodes nb, pb and the wide device's source
+    y = np.zeros((3, 3), dtype=complex)
+    y[0, 0] += diode.gm + diode.gds + mirror.gds + 1j * omega * on_nb
+    y[0, 1] += mirror.gm
+    y[1, 1] += pdiode.gm + pdiode.gds + wide.gds + 1j * omega * on_pb
+    y[1, 0] += wide.gm
+    y[1, 2] -= wide.gm + wide.gmb + wide.gds
+    y[2, 0] -= wide.gm
+    y[2, 1] -= wide.gds
+    y[2, 2] += wide.gm + wide.gmb + wide.gds + 1 / rb
+    for row, column, sign in ((0, 0, 1), (2, 2, 1), (0, 2, -1), (2, 0, -1)):
+        y[row, column] += sign * 1j * omega * wide.cgg
+    z = np.linalg.inv(y)
+    sources = [
+        (0, None, diode.noise(kt, frequency)),
+        (0, None, mirror.noise(kt, frequency)),
+        (1, None, pdiode.noise(kt, frequency)),
+        (1, 2, wide.noise(kt, frequency)),
+        (2, None, 4 * kt / rb),
+    ]
+
+    def spread(row):
+        return sum(psd * abs(z[row, a] - (z[row, b] if b is not None else 0)) ** 2 for a, b, psd in sources)
+
+    nb, pb = spread(0), spread(1)
+    sink = at("line_ndiode", point["line"], node["nd"])
+    loads = sink.cgg + at("tail", point["tail"], node["tail"]).cgg + at("casc_sink", point["cascode_bias"], node["cb"]).cgg
+    driven = source.noise(kt, frequency) + sink.noise(kt, frequency) + source.gm**2 * pb
+    nd = driven / abs(sink.gm + sink.gds + 1j * omega * loads) ** 2
+    return {"nb": nb, "pb": pb, "nd": nd}
+
+
+def filtered_reference(kt, current, rref, gds, rflt, decap, frequency):
+    """Noise voltage in V^2/Hz on VREF: a noise current in A^2/Hz at vr, held by Rref and the
+    sink's output conductance, and Rflt's own, both divided onto the decap.
+
+    Rflt works into Rref as well as into the decap, which takes a quarter off the
+    reference noise at 10 MHz against Rflt alone.
+    """
+    held = 1 / (1 / rref + gds)
+    impedance = 1 / (2j * math.pi * frequency * decap)
+    passed = abs(impedance / (held + rflt + impedance)) ** 2
+    return (current * held**2 + 4 * kt * rflt) * passed
+
+
+def input_noise(table, corner, point, node, resistor, network, devices, sizes=SIZES):
+    """Input-referred noise current in A^2/Hz at NOISE_FREQUENCY, by part.
+
+    Each device's drain noise, thermal and flicker as the tables give them, is driven into
+    the loop network across its own nodes and referred to the input by the transimpedance.
+    The reference enters at the gate of pair b, and the bias lines nb and nd through the
+    reference sink and the tail.
+    """
+    name, frequency = corner.name, NOISE_FREQUENCY
+    kt = BOLTZMANN * (corner.temp + ZERO_CELSIUS)
+    out = network.impedances(frequency, "out")
+    zt2 = abs(out["in"]) ** 2
+
+    def across(a, b=None):
+        return abs(out[a] - (out[b] if b else 0)) ** 2 / zt2
+
+    def drain(role):
+        return devices[role].noise(kt, frequency)
+
+    lines = bias_noise(table, corner, point, node, resistor, frequency, sizes)
+
+    # reference: Rref and its sink, whose gate carries nb
+    sink = device(table, name, "ref_sink", point["reference"], sizes, node["vref"])
+    at_vr = 4 * kt / resistor["rref"] + sink.noise(kt, frequency) + sink.gm**2 * lines["nb"]
+    reference = filtered_reference(kt, at_vr, resistor["rref"], sink.gds, resistor["rflt"], gate_capacitance(sizes["decap_r"]), frequency)
+
+    return {
+        "rf": 4 * kt / resistor["rf"] * across("in", "out"),
+        "pair": drain("pair") * (across("fa", "tail") + across("fb", "tail")),
+        "fold": drain("fold") * (across("fa") + across("fb")),
+        "cascode": drain("cascode") * (across("fa", "xa") + across("fb", "x1")),
+        "load": drain("mirror") * across("xa") + drain("load") * across("x1"),
+        "tail": (drain("tail") + devices["tail"].gm ** 2 * lines["nd"]) * across("tail"),
+        "gain": (drain("driver") + drain("gain_load")) * across("g2") + (drain("follower") + drain("pull_up")) * across("out"),
+        "rz": 4 * kt / resistor["rz"] * across("x1", "m"),
+        "reference": reference * devices["pair"].gm ** 2 * across("fb", "tail"),
+    }
+
+
+# the check's reference current of the incremental gain, and the departure that ends the range
+RANGE_REFERENCE_A = 2e-6
+RANGE_DEPARTURE = 0.01
+RANGE_STEP_V = 0.005
+
+
+def range_point(table, corner, point, node, resistor, capacitor, level, sizes=SIZES):
+    """DC loop gain and stage voltages with OUT level V below its rest.
+
+    The follower carries the pull-up's current at its new drain voltage and the signal
+    current through Rf, the driver takes the gain load's current at g2, and x1 moves to
+    the driver's gate voltage there, deep in triode at the end of the range.
+    """
+    name, vdd = corner.name, corner.vdd
+    output = node["vq"] - level
+    pull_up = mirrored(table, name, "pull_up", node["po"], vdd - output, sizes)
+    follower = pull_up + level / resistor["rf"]
+    g2 = output - gate_voltage(table, name, "follower", follower, output, sizes)
+    gain = mirrored(table, name, "gain_load", node["po"], vdd - g2, sizes)
+    x1 = gate_voltage(table, name, "driver", gain, g2, sizes)
+    moved = dict(point, gain=gain, pull_up=pull_up)
+    values, elements, devices = loop_elements(table, corner, moved, node | {"g2": g2, "x1": x1}, resistor, capacitor, follower, sizes, output)
+    loop = folded_network(values, elements).return_ratio_at("in", "out", 0).real
+    return {
+        "loop": loop,
+        "driver_vds": g2,
+        "driver_vdsat": devices["driver"].vdsat,
+        "follower_vsd": output,
+        "follower_vdsat": devices["follower"].vdsat,
+        "pullup_vsd": vdd - output,
+        "x1": x1,
+        "cascode_vsd": node["fb"] - x1,
+    }
+
+
+def gain_departure(loop, reference):
+    """Departure of the closed-loop gain T / (1 + T) at loop gain T from its value at the reference loop gain."""
+    return loop / (1 + loop) * (1 + reference) / reference - 1
+
+
+def linear_range(table, corner, point, node, resistor, capacitor, sizes=SIZES):
+    """Output excursion where the incremental transimpedance, Rf T / (1 + T), departs by 1 % from its value at the reference current."""
+    start = RANGE_REFERENCE_A * resistor["rf"]
+    reference = range_point(table, corner, point, node, resistor, capacitor, start, sizes)["loop"]
+
+    def departure(level):
+        found = range_point(table, corner, point, node, resistor, capacitor, level, sizes)
+        return abs(gain_departure(found["loop"], reference)) - RANGE_DEPARTURE, found
+
+    # rising steps to the first departure, then halving
+    low, high = start, start + RANGE_STEP_V
+    while departure(high)[0] <= 0:
+        if high > node["vq"]:
+            raise SizingError(f"the incremental gain at {corner.name} never departs by {RANGE_DEPARTURE:.0%}")
+        low, high = high, high + RANGE_STEP_V
+    for _ in range(12):
+        middle = 0.5 * (low + high)
+        if departure(middle)[0] > 0:
+            high = middle
+        else:
+            low = middle
+    return high, departure(high)[1]
 
 
 def predict(table, corner, sizes=SIZES):
@@ -581,36 +831,22 @@ def predict(table, corner, sizes=SIZES):
 
     def stage(follower_amps):
         values, elements, devices = loop_elements(table, corner, point, node, resistor, capacitor, follower_amps, sizes)
-        return folded_loop(values, elements), devices
+        return folded_network(values, elements), values, devices
 
-    small, devices = stage(point["pull_up"])
+    network, values, devices = stage(point["pull_up"])
+    small = tia_result(network, values)
     if small.margin.verdict != "single":
         raise SizingError(f"the predicted loop gain at {name} crosses unity {small.margin.verdict} times")
-    full, _ = stage(point["pull_up"] + FULL_STEP / 2 / resistor["rf"])
+    full = tia_result(*stage(point["pull_up"] + FULL_STEP / 2 / resistor["rf"])[:2])
     try:
         small_overshoot, full_overshoot = small.step().overshoot, full.step().overshoot
     except LoopError as error:
         raise SizingError(f"the predicted closed loop at {name} is not stable: {error}") from None
     pair_q = small.pair()
-    pair, fold, load, driver = devices["pair"], devices["fold"], devices["load"], devices["driver"]
-    pull_up = devices["pull_up"]
-    input_capacitance = pair.cgg / 2 + gate_capacitance(sizes["decap_in"])
-
-    # noise: Rf, the pair and its fold sources and loads, the filtered reference
-    kt = BOLTZMANN * (corner.temp + ZERO_CELSIUS)
-    en2 = 2 * 4 * kt * GAMMA / pair.gm * (1 + (fold.gm + load.gm) / pair.gm)
-    reference_sink = device(table, name, "ref_sink", point["reference"], sizes, node["vref"])
-    raw = 4 * kt * resistor["rref"] + 4 * kt * GAMMA * reference_sink.gm * resistor["rref"] ** 2
+    pair, driver, pull_up = devices["pair"], devices["driver"], devices["pull_up"]
+    noise = input_noise(table, corner, point, node, resistor, network, devices, sizes)
+    range_v, edge = linear_range(table, corner, point, node, resistor, capacitor, sizes)
     decap = gate_capacitance(sizes["decap_r"])
-    omega = 2 * math.pi * NOISE_FREQUENCY
-    filtered = (raw + 4 * kt * resistor["rflt"]) / (1 + (omega * resistor["rflt"] * decap) ** 2)
-    admittance2 = (1 / resistor["rf"]) ** 2 + (omega * (CDET + input_capacitance + capacitor["cf"])) ** 2
-    noise = math.sqrt(4 * kt / resistor["rf"] + (en2 + filtered) * admittance2)
-
-    # range: the driver reaches its saturation edge with the follower at the bottom of the swing
-    bottom_current = point["pull_up"] + FULL_STEP / resistor["rf"]
-    bottom = gate_voltage(table, name, "follower", bottom_current, vq - FULL_STEP, sizes)
-    range_v = vq - driver.vdsat - bottom
 
     # supply rejection at 1 MHz. In candidate B, OUT follows VREF, which follows VDD through the
     # reference filter. Candidate A keeps its levels on ground, and the ripple that reaches its
@@ -633,9 +869,17 @@ def predict(table, corner, sizes=SIZES):
         "q": pair_q.q if pair_q else 0.5,
         "overshoot_small_pct": small_overshoot,
         "overshoot_full_pct": full_overshoot,
-        "in_pa": noise * 1e12,
+        "in_pa": math.sqrt(sum(noise.values())) * 1e12,
         "idd_ma": point["supply"] * 1e3,
         "range_v": range_v,
+        "range_loop_gain": edge["loop"],
+        "range_driver_vds_v": edge["driver_vds"],
+        "range_driver_vdsat_v": edge["driver_vdsat"],
+        "range_follower_vsd_v": edge["follower_vsd"],
+        "range_follower_vdsat_v": edge["follower_vdsat"],
+        "range_pullup_vsd_v": edge["pullup_vsd"],
+        "range_x1_v": edge["x1"],
+        "range_cascode_vsd_v": edge["cascode_vsd"],
         "vq_v": vq,
         "pullup_ua": point["pull_up"] * 1e6,
         "pullup_region": "triode" if corner.vdd - vq < pull_up.vdsat else "saturation",
@@ -644,6 +888,7 @@ def predict(table, corner, sizes=SIZES):
         "gm1_ms": pair.gm * 1e3,
         "gm2_ms": driver.gm * 1e3,
         "gmf_ms": devices["follower"].gm * 1e3,
+        **{f"noise_{part}_pa2": value * 1e24 for part, value in noise.items()},
     }
 
 
