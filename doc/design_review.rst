@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, made apart from the design with only the requirements, the plan and the proposed change (the proposal's flat-deck figures included). It used hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
+Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, made apart from the design with only the requirements, the plan and the proposed change (the proposal's flat-deck figures included). It used hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. A later review of the signed amplifier found that its own checks judged cells it does not contain, that the model's dynamic figures still missed, and that a width of NaN escaped the parameter checks (V1 to V4). The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
 
 The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``.
 
@@ -67,12 +67,12 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - S2
      - A three-pole loop model cannot describe the compensation network.
      - Blocks the bandwidth row if Cf is sized from it.
-     - The model is nodal and holds the nulling zero, the input pole, the gain-node pole, the follower pole, the Cf zero, the fold and mirror poles and the driver's gate-drain bridge. Its loop gain is still 1.1 to 1.9 times the flat deck's at 10 kHz and its crossover 1.2 to 1.8 times higher, so Rz, Cc and Cf were settled on the transistor-level runs.
+     - The model is nodal and holds the nulling zero, the input pole, the gain-node pole, the follower pole, the Cf zero, the fold and mirror poles and the driver's gate-drain bridge. Its loop gain was 1.2 to 2.2 times the flat deck's at 10 kHz and its crossover 1.2 to 1.8 times higher, so Rz, Cc and Cf were settled on the transistor-level runs. The cause was the fold nodes' conductance and every device read at vdd/2 without body bias. After the repair (run D4) the loop gain agrees within 8 %, the crossover within 6 % and the phase margin within 0.7 degrees at every corner and crossing.
      - ``tests/test_loop.py`` (hand-worked two-pole loops and ngspice runs of ideal-element loops with a nulling zero) and the model-against-simulation table of ``doc/sipm_tia_design.rst``.
    * - S3
      - The supply current does not close with a real bias cell.
      - Blocks the supply current row at a corner or crossing.
-     - The bias cell is a beta multiplier with an rppd resistor. The model puts its current at 19.5 to 49.5 uA over corners and crossings, so the supply current was set to 1.9 mA at tt, and the worst in the flat deck is 2.63 mA at fast_hot since the cascode current fell to 2 I0 (2.72 mA before).
+     - The bias cell is a beta multiplier with an rppd resistor. The model puts its current at 20.4 to 45.3 uA over corners and crossings (run D4), so the supply current was set to 1.9 mA at tt, and the worst in the flat deck is 2.63 mA at fast_hot since the cascode current fell to 2 I0 (2.72 mA before).
      - The ac runs (supply current) at every corner and crossing.
    * - S4
      - The compensation capacitor takes most of the area row.
@@ -87,7 +87,7 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
    * - P2
      - Neither candidate had a supply-rejection budget.
      - Degrades the supply rejection stretch row.
-     - Budgeted for both candidates in ``doc/sipm_tia_design.rst``. In candidate B the output follows VREF, which follows VDD, so the rejection at 1 MHz is only what the VREF filter gives (1.9 to 2.6 dB in the model, 4.7 to 6.2 dB at transistor level). Candidate A would reach about 41 to 52 dB by the model, allowing for its excess loop gain, but B was kept for its range and bandwidth, and the stretch row is left unmet.
+     - Budgeted for both candidates in ``doc/sipm_tia_design.rst``. In candidate B the output follows VREF, which follows VDD, so the rejection at 1 MHz is only what the VREF filter gives (3.3 to 4.5 dB in the model, 4.7 to 6.1 dB at transistor level, run D4 of ``doc/sipm_tia_design.rst``). Candidate A would reach about 41 to 52 dB by the model, allowing for its excess loop gain, but B was kept for its range and bandwidth, and the stretch row is left unmet.
      - The supply-rejection run of the transistor-level check (``psrr_db``) and the model's ``psrr_db`` and ``psrr_a_db``. The psrr bench in the sign-off (a stretch row, missed).
    * - T1
      - The signed amplifier oscillates with a SiPM at its input: with Rq/N of 3 kOhm the loop of 1d46c1a crosses at 864 MHz with -51 degrees, and a 0.3 fC kick grows into a sustained 566 MHz oscillation.
@@ -129,3 +129,23 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - Note.
      - The datasheet gives 1 pF as the load for which the margin is shown. Larger loads were not run.
      - None. ``loop_sipm`` with 2 pF has not been run.
+   * - V1
+     - The sign-off's library listed eight first-cut cells that the amplifier does not place, so the pair's symmetry check, its step-charge comparison and the deleted-ring fault worked on a 2-finger PMOS pair, not on the 12-unit NMOS pair of the block.
+     - Degrades the checks, which can pass on a product they never saw.
+     - The library is taken from the block's parts (``huiprimitives/cells.py``), and ``make views`` fails when the ``[library]`` list of ``signoff/sipm_tia.toml`` names another set. Each of the 25 cells is signed off alone, and the lone ring cell went with its tool row.
+     - ``tests/test_library_cells.py`` (drift of either kind, duplicates, a garbled or missing configuration), and the sign-off of cd23c86 (run L1, SIGNOFF PASS).
+   * - V2
+     - The symmetry of the amplifier's own input pair was never measured.
+     - Could hide an offset or a slower side in the first stage.
+     - ``make check-symmetry`` and the step-charge testbench run on ``sipm_tia_pair``. Every mirrored coupling agrees to the last digit reported (ratio 1.000), and the step charge agrees with the C lines within 1.1 %.
+     - ``make check-symmetry`` in ``make`` (run L1), and the ``asymmetric_pair`` fault, which now plants its bug in the placed pair.
+   * - V3
+     - The sizing model's loop gain was 1.2 to 2.2 times the flat deck's and its range conservative by up to 103 mV, and the charge amplifier will reuse the model.
+     - Degrades the next block's sizing.
+     - Traced to the fold nodes' conductance and to devices read at vdd/2 without body bias, then to the Vgs interpolation of the bias diode and to the range taken at the driver's saturation edge. After the repair (run D4) the loop gain, crossover, bandwidth, range, supply current and noise agree within 8 %, the phase margin within 0.7 degrees and the overshoot of the 2 uA step within 0.9 percentage points at every corner and crossing. The overshoot of the 0.4 V step still misses (at most 2.0 % predicted against 2.6 to 8.2 %), a large-signal effect that the linear model cannot show.
+     - ``tests/test_sizing.py`` and the predicted-against-simulated table of ``doc/sipm_tia_design.rst`` (run D4).
+   * - V4
+     - A width of NaN reached ``Mirror`` and ``CapArray`` as a bare ValueError, not as a ParameterError naming the parameter.
+     - Note.
+     - Every length parameter refuses NaN and infinity with a ParameterError that names it.
+     - ``tests/test_bad_numbers.py``, every length parameter of every primitive with NaN and with infinity.
