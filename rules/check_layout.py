@@ -4,13 +4,14 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from huiprimitives.base import read_metadata
+from huiprimitives.blocks import sipm_tia
 from huiprimitives.cells import library
 
 from . import composed, lu_b, wide_space
 from .common import CheckError, read_gds, worst
 
 # the composed cells of the amplifier, besides the library's primitives
-AMPLIFIER_CELLS = ("sipm_tia", "sipm_tia_core")
+AMPLIFIER_CELLS = tuple(sipm_tia.CELLS)
 
 CHECKS = (
     ("guard rings and dummies", "guard_rings"),

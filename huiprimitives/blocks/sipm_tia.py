@@ -94,6 +94,8 @@ CF = capacitor("cf", "cf", 1, 1)
 def feedback_parts():
     """Primitive, instance name and connections of the feedback cells in the top cell."""
     return [(RF, "rf", dict(p="out", n="in", body="vss")), (CF, "cf", dict(top="in", bottom="out", vss="vss"))]
+
+
 PORTS = {"in": "IN", "fb_out": "FB", "vdd": "VDD", "vss": "VSS"}
 
 

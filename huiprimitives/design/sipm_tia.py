@@ -808,17 +808,20 @@ def linear_range(table, corner, point, node, resistor, capacitor, sizes=SIZES):
 
     # rising steps to the first departure, then halving
     low, high = start, start + RANGE_STEP_V
-    while departure(high)[0] <= 0:
+    excess, found = departure(high)
+    while excess <= 0:
         if high > node["vq"]:
             raise SizingError(f"the incremental gain at {corner.name} never departs by {RANGE_DEPARTURE:.0%}")
         low, high = high, high + RANGE_STEP_V
+        excess, found = departure(high)
     for _ in range(12):
         middle = 0.5 * (low + high)
-        if departure(middle)[0] > 0:
-            high = middle
+        excess, at_middle = departure(middle)
+        if excess > 0:
+            high, found = middle, at_middle
         else:
             low = middle
-    return high, departure(high)[1]
+    return high, found
 
 
 def predict(table, corner, sizes=SIZES):
