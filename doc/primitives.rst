@@ -415,4 +415,4 @@ The library holds the 25 primitive cells that ``sipm_tia`` places, each built al
      - 1 × 1 unit of 2.83 × 2.83 um
      - 214.6
 
-``tests/test_library_cells.py`` simulates ``sipm_tia_rf`` and ``sipm_tia_cf`` in ngspice at the typical corner and compares them with the sheet-resistance and plate-area hand calculations within 1 and 2 %. On cd23c86 the netlists gave 5000.3 Ohm and 12.466 fF against 5000.2 Ohm and 12.466 fF by hand.
+``tests/test_library_cells.py`` simulates ``sipm_tia_rf`` and ``sipm_tia_cf`` in ngspice at the typical corner and compares them, within 1 and 2 %, with the closed-form sheet-resistance and plate-area formulas written out in the test. On cd23c86 the netlists gave 5000.3 Ohm and 12.466 fF, and the formulas 5000.2 Ohm and 12.466 fF.
