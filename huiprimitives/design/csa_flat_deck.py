@@ -1,0 +1,94 @@
+from .flat_deck import microns, units
+
+# drain, gate, source and bulk of each MOS role
+ROLES = {
+    # bias core, as in sipm_tia: beta multiplier with a start-up path
+    "bias_diode": ("nmos", "nb", "nb", "vss", "vss"),
+    "bias_wide": ("nmos", "pb", "nb", "rb", "vss"),
+    "bias_mirror": ("pmos", "nb", "pb", "vdd", "vdd"),
+    "bias_pdiode": ("pmos", "pb", "pb", "vdd", "vdd"),
+    "start_pull": ("pmos", "st", "vss", "vdd", "vdd"),
+    "start_sense": ("nmos", "st", "nb", "vss", "vss"),
+    "start_kick": ("nmos", "pb", "st", "vss", "vss"),
+    # bias lines
+    "line_nsource": ("pmos", "nd", "pb", "vdd", "vdd"),
+    "line_ndiode": ("nmos", "nd", "nd", "vss", "vss"),
+    "line_psink": ("nmos", "pd", "nb", "vss", "vss"),
+    "line_pdiode": ("pmos", "pd", "pd", "vdd", "vdd"),
+    "line_osink": ("nmos", "pr", "nb", "vss", "vss"),
+    "line_odiode": ("pmos", "pr", "pr", "vdd", "vdd"),
+    "casc_sink": ("nmos", "cb", "nd", "vss", "vss"),
+    "casc_diode": ("pmos", "cb", "cb", "vdd", "vdd"),
+    "decap_p": ("pmos", "vdd", "pd", "vdd", "vdd"),
+    "decap_c": ("pmos", "vdd", "cb", "vdd", "vdd"),
+    "decap_o": ("pmos", "vdd", "po", "vdd", "vdd"),
+    # filtered references of the two amplifiers
+    "decap_r": ("nmos", "vss", "vref", "vss", "vss"),
+    "decap_g": ("pmos", "vdd", "vg", "vdd", "vdd"),
+    # charge amplifier: folded first stage and common-source output
+    "tail": ("nmos", "tail", "nd", "vss", "vss"),
+    "pair_a": ("nmos", "fa", "in", "tail", "vss"),
+    "pair_b": ("nmos", "fb", "vref", "tail", "vss"),
+    "fold_a": ("pmos", "fa", "pd", "vdd", "vdd"),
+    "fold_b": ("pmos", "fb", "pd", "vdd", "vdd"),
+    "casc_a": ("pmos", "xa", "cb", "fa", "vdd"),
+    "casc_b": ("pmos", "x1", "cb", "fb", "vdd"),
+    "load_a": ("nmos", "xa", "xa", "vss", "vss"),
+    "load_b": ("nmos", "x1", "xa", "vss", "vss"),
+    "driver": ("nmos", "csa", "x1", "vss", "vss"),
+    "driver_load": ("pmos", "csa", "po", "vdd", "vdd"),
+    # shaper amplifier: pmos pair, nmos mirror, common-source output
+    "s_tail": ("pmos", "st2", "po", "vdd", "vdd"),
+    "s_pair_a": ("pmos", "sa", "sg", "st2", "vdd"),
+    "s_pair_b": ("pmos", "s1", "vg", "st2", "vdd"),
+    "s_load_a": ("nmos", "sa", "sa", "vss", "vss"),
+    "s_load_b": ("nmos", "s1", "sa", "vss", "vss"),
+    "s_driver": ("nmos", "out", "s1", "vss", "vss"),
+    "s_driver_load": ("pmos", "out", "po", "vdd", "vdd"),
+    # gate capacitance at the shaper output, which narrows its noise band
+    "decap_out": ("pmos", "vdd", "out", "vdd", "vdd"),
+}
+
+PASSIVES = {
+    "rb": ("rppd", "rb", "vss"),
+    "rflt_o": ("rppd", "pr", "po"),
+    "rdiv_top": ("rppd", "vdd", "tr"),
+    "rdiv_bottom": ("rppd", "tr", "vss"),
+    "rflt_r": ("rppd", "tr", "vref"),
+    "rg_top": ("rppd", "vdd", "vg"),
+    "rg_bottom": ("rppd", "vg", "vss"),
+    "rz": ("rppd", "csa", "cz"),
+    "cc": ("cap_cmim", "cz", "x1"),
+    "rz2": ("rppd", "out", "cz2"),
+    "cc2": ("cap_cmim", "cz2", "s1"),
+    # pole-zero network and shaper
+    "c1": ("cap_cmim", "csa", "sx"),
+    "rpz": ("rppd", "csa", "sx"),
+    "rd": ("rppd", "sx", "sg"),
+    "r2": ("rppd", "out", "sg"),
+    "c2": ("cap_cmim", "out", "sg"),
+}
+
+FEEDBACK = {
+    "rf": ("rppd", "csa", "in"),
+    "cf": ("cap_cmim", "csa", "in"),
+}
+
+PORTS = ("in", "out", "vdd", "vss")
+CORE_PORTS = ("in", "csa", "out", "vdd", "vss")
+
+
+def subckt(sizes, name="csa_shaper_flat"):
+    lines = [f".subckt {name}_core {' '.join(CORE_PORTS)}"]
+    for role, (kind, *nets) in ROLES.items():
+        size = sizes[role]
+        for index in range(size["units"]):
+            lines.append(
+                f"x{role}_{index} {' '.join(nets)} sg13_lv_{kind} w={microns(size['w'] * size['fingers'])} l={microns(size['l'])} ng={size['fingers']}"
+            )
+    lines += units(sizes, PASSIVES)
+    lines += [f".ends {name}_core", "", f".subckt {name}_feedback csa in vss"]
+    lines += units(sizes, FEEDBACK)
+    lines += [f".ends {name}_feedback", "", f".subckt {name} {' '.join(PORTS)}"]
+    lines += [f"xcore in csa out vdd vss {name}_core", f"xfeedback csa in vss {name}_feedback", f".ends {name}"]
+    return "\n".join(lines)
