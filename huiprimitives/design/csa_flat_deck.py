@@ -45,8 +45,6 @@ ROLES = {
     "s_load_b": ("nmos", "s1", "sa", "vss", "vss"),
     "s_driver": ("nmos", "out", "s1", "vss", "vss"),
     "s_driver_load": ("pmos", "out", "po", "vdd", "vdd"),
-    # gate capacitance at the shaper output, which narrows its noise band
-    "decap_out": ("pmos", "vdd", "out", "vdd", "vdd"),
 }
 
 PASSIVES = {
@@ -61,6 +59,9 @@ PASSIVES = {
     "cc": ("cap_cmim", "cz", "x1"),
     "rz2": ("rppd", "out", "cz2"),
     "cc2": ("cap_cmim", "cz2", "s1"),
+    # the shaper output's own capacitor narrows the output stage's noise band; a MOS capacitor
+    # there added the thermal noise of its channel up to several GHz
+    "c_out": ("cap_cmim", "out", "vss"),
     # pole-zero network and shaper
     "c1": ("cap_cmim", "csa", "sx"),
     "rpz": ("rppd", "csa", "sx"),
