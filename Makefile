@@ -48,9 +48,12 @@ design: $(STAMP)
 
 design-check: $(STAMP)
 	$(PYTHON) -m huiprimitives.design.check
+	$(PYTHON) -m huiprimitives.design.csa_check --jobs 4
 
+# csa_shaper is sized but not drawn yet, so its run ends SIGNOFF OPEN on signoff/pending
 signoff: views check-layout check-symmetry
 	signoff run signoff/sipm_tia.toml
+	signoff run signoff/csa_shaper.toml
 
 test: $(STAMP)
 	$(PYTHON) -m pytest -q
