@@ -264,8 +264,8 @@ def test_missing_listing_fails(tmp_path):
 def test_every_instance_has_a_role():
     instances = csa_check.deck_instances(SIZES)
     assert instances["xcore.xs_pair_a_8"] == "s_pair_a"
-    assert instances["xcore.xrpz_0_1"] == "rpz"
-    assert instances["xfeedback.xrf_0_19"] == "rf"
+    assert instances["xcore.xrdiv_top_0_3"] == "rdiv_top"
+    assert instances["xfeedback.xrf_0_25"] == "rf"
     assert set(instances.values()) == {*ROLES, *PASSIVES, *FEEDBACK}
 
 

@@ -1,4 +1,4 @@
-# draft sizes of csa_shaper, as a test input of the check runner
+# sizes of csa_shaper attempt 1 (huiprimitives/design/csa_sizes.py at f6d414f), written once with toml_out.dumps as an input of tests/test_csa_check.py
 
 [sizes.bias_diode]
 w = 2.0
@@ -46,7 +46,7 @@ units = 1
 w = 4.0
 l = 1.0
 fingers = 2
-units = 2
+units = 1
 
 [sizes.line_ndiode]
 w = 2.0
@@ -58,10 +58,10 @@ units = 1
 w = 2.0
 l = 1.0
 fingers = 2
-units = 2
+units = 1
 
 [sizes.line_pdiode]
-w = 4.0
+w = 2.0
 l = 1.0
 fingers = 2
 units = 1
@@ -85,7 +85,7 @@ fingers = 2
 units = 1
 
 [sizes.casc_diode]
-w = 4.0
+w = 2.0
 l = 1.0
 fingers = 1
 units = 1
@@ -109,22 +109,22 @@ fingers = 1
 units = 4
 
 [sizes.decap_r]
-w = 10.0
-l = 10.0
-fingers = 1
-units = 6
+w = 4.4
+l = 2.0
+fingers = 2
+units = 24
 
 [sizes.decap_g]
-w = 10.0
-l = 10.0
-fingers = 1
-units = 24
+w = 4.4
+l = 2.0
+fingers = 2
+units = 72
 
 [sizes.tail]
 w = 2.0
 l = 1.0
 fingers = 2
-units = 6
+units = 12
 
 [sizes.pair_a]
 w = 5.0
@@ -139,16 +139,16 @@ fingers = 2
 units = 10
 
 [sizes.fold_a]
-w = 4.0
+w = 2.0
 l = 1.0
 fingers = 2
-units = 2
+units = 4
 
 [sizes.fold_b]
-w = 4.0
+w = 2.0
 l = 1.0
 fingers = 2
-units = 2
+units = 4
 
 [sizes.casc_a]
 w = 5.0
@@ -190,49 +190,43 @@ units = 6
 w = 4.0
 l = 1.0
 fingers = 2
-units = 6
+units = 14
 
 [sizes.s_pair_a]
 w = 5.0
 l = 1.0
 fingers = 2
-units = 9
+units = 16
 
 [sizes.s_pair_b]
 w = 5.0
 l = 1.0
 fingers = 2
-units = 9
+units = 16
 
 [sizes.s_load_a]
 w = 2.0
 l = 1.0
 fingers = 2
-units = 1
+units = 4
 
 [sizes.s_load_b]
 w = 2.0
 l = 1.0
 fingers = 2
-units = 1
+units = 4
 
 [sizes.s_driver]
 w = 5.0
 l = 0.13
 fingers = 2
-units = 2
+units = 4
 
 [sizes.s_driver_load]
 w = 4.0
 l = 1.0
 fingers = 2
-units = 6
-
-[sizes.decap_out]
-w = 10.0
-l = 10.0
-fingers = 1
-units = 3
+units = 12
 
 [sizes.rb]
 w = 1.0
@@ -243,13 +237,12 @@ units = 1
 w = 0.5
 l = 98.0
 units = 1
-series = 1
 
 [sizes.rdiv_top]
 w = 0.5
 l = 50.0
 units = 1
-series = 6
+series = 4
 
 [sizes.rdiv_bottom]
 w = 0.5
@@ -264,13 +257,13 @@ units = 1
 series = 10
 
 [sizes.rg_top]
-w = 1.0
-l = 56.0
+w = 0.5
+l = 203.0
 units = 1
 
 [sizes.rg_bottom]
-w = 1.0
-l = 30.0
+w = 0.5
+l = 100.0
 units = 1
 
 [sizes.rz]
@@ -281,51 +274,55 @@ units = 1
 [sizes.cc]
 w = 10.0
 l = 10.0
-units = 13
+units = 4
 
 [sizes.rz2]
 w = 1.0
-l = 2.5
+l = 1.3
 units = 1
 
 [sizes.cc2]
 w = 10.0
 l = 10.0
-units = 52
+units = 30
+
+[sizes.c_out]
+w = 10.0
+l = 10.0
+units = 13
 
 [sizes.c1]
 w = 20.0
 l = 20.0
-units = 14
+units = 21
 
 [sizes.rpz]
 w = 0.5
-l = 87.4
+l = 115.0
 units = 1
-series = 2
 
 [sizes.rd]
 w = 0.5
-l = 26.6
+l = 14.08
 units = 1
 
 [sizes.r2]
 w = 0.5
-l = 77.3
+l = 31.9
 units = 1
 
 [sizes.c2]
-w = 20.0
-l = 20.0
-units = 4
+w = 10.0
+l = 10.0
+units = 33
 
 [sizes.rf]
 w = 0.5
 l = 98.0
 units = 1
-series = 20
+series = 26
 
 [sizes.cf]
 w = 10.0
 l = 10.0
-units = 5
+units = 4
