@@ -1,9 +1,9 @@
 Design review
 =============
 
-Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so is T1 of its third round, the amplifier's instability with a SiPM at its input. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, made apart from the design with only the requirements, the plan and the proposed change (the proposal's flat-deck figures included). It used hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. A later review of the signed amplifier found that its own checks judged cells it does not contain, that the model's dynamic figures still missed, and that a width of NaN escaped the parameter checks (V1 to V4). The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
+Two review rounds of the plan came before the sizing study. The first (R1 to R9) and the second round on the folded first stage (S1 to S4) are recorded in the plan's review document, Design review of the architecture, and so are the third round's T1, the amplifier's instability with a SiPM at its input, and C1 to C5 on the charge-sensitive amplifier and shaper. The project's own reading of the plan and the specification added P1 and P2. The compensation that answers T1 had one review of its own, made apart from the design with only the requirements, the plan and the proposed change (the proposal's flat-deck figures included). It used hand calculation, a small pole model fitted to the flat-deck figures and one-device runs of the kit's MOS capacitor, and gave U1 to U7. A later review of the signed amplifier found that its own checks judged cells it does not contain, that the model's dynamic figures still missed, and that a width of NaN escaped the parameter checks (V1 to V4). The table gives each case with its severity, what was done about it and the test or run that covers it. Where that test or run does not exist yet, the table says so.
 
-The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``.
+The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model) and ``python -m huiprimitives.design.check`` (the transistor-level run of the flat deck). Their figures are in ``doc/sipm_tia_design.rst``. For csa_shaper the same pair is ``python -m huiprimitives.design.csa_shaper`` and ``python -m huiprimitives.design.csa_check``, with the figures and runs in ``doc/csa_shaper_design.rst``. csa_shaper has no schematic, benches or layout yet, so no sign-off run covers its cases.
 
 .. list-table::
    :header-rows: 1
@@ -93,7 +93,32 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - The signed amplifier oscillates with a SiPM at its input: with Rq/N of 3 kOhm the loop of 1d46c1a crosses at 864 MHz with -51 degrees, and a 0.3 fC kick grows into a sustained 566 MHz oscillation.
      - The block does not work on its detector.
      - The locked row ``sipm_phase_margin`` (45 degrees over the SiPM family at every corner) with the ``loop_sipm`` bench, and the compensation mended with an NMOS gate capacitor of 0.88 pF at IN, Cf of 12.5 fF and Rz of 2.6 kOhm, with 2 I0 in the cascodes and a driver of 7 units for the step bench at the crossings (``doc/sipm_tia_design.rst``). The extracted amplifier gives 53.6 to 75.3 degrees over the family at tt, slow and fast (``doc/sipm_tia.rst``).
-     - ``loop_sipm`` and the project's ``sipm_pulse`` bench (row ``sipm_ringing``, 30 fC through the equivalent circuit) in the sign-off at every corner, the SiPM loop and transient runs of the transistor-level check at every corner and crossing, and ``loop_sipm`` on the extracted amplifier at the four crossings (``doc/sipm_tia_crossings.rst``).
+     - ``loop_sipm`` and the project's ``sipm_pulse`` bench (row ``sipm_ringing``, 30 fC through the equivalent circuit) in the sign-off at every corner, the SiPM loop and transient runs of the transistor-level check at every corner and crossing, and ``loop_sipm`` on the extracted amplifier at the four crossings (``doc/sipm_tia_crossings.rst``). For csa_shaper, the CSA loop with the same family keeps 70.4 to 78.8 degrees at every corner and crossing on the flat deck (run F2 of ``doc/csa_shaper_design.rst``). Its ``loop_sipm`` bench does not exist yet.
+   * - C1
+     - A common-source CSA input holds IN at one gate-source voltage (0.35 V for NMOS, 0.65 V for PMOS at slow), which leaves the CSA output no room to fall by 0.4 V of signal and 0.1 V of leakage drop.
+     - Blocks the linear range row.
+     - The CSA is a folded cascode with an NMOS input pair whose second gate sits at VREF, 14/18 of VDD, with a common-source NMOS output stage. The CSA output rests at VREF less the leakage drop (0.735 V at slow with 100 nA) and falls to 0.29 V at 300 fC. The range is 326 fC at slow_cold and 382 to 507 fC at the other corners and crossings, and 481 fC in the worst of 20 mismatch samples at slow.
+     - The range runs of the transistor-level check (run F2), at every corner and crossing with 100 nA and over 20 mismatch samples at slow. The sign-off's pulse bench does not exist yet.
+   * - C2
+     - The noise budget left out the shaper's feedback resistor and amplifier and scaled the resistor terms by 1.10 at slow instead of 1.15, so the plan's sizes give 598 e- at slow with ideal amplifiers.
+     - Blocks the ENC row at slow.
+     - Every term is found per corner by the model and per device by the flat deck's noise listing. The shaper's impedance is a third of the plan's, Rf is 1.30 MOhm (0.13 V of drop at 100 nA), the input pair counts per device, and the leakage shot noise is reported apart. Attempt 1 gives 585 e- at tt, 671 e- at slow and 494 e- at fast, so the row stays unmet at slow. The shaper amplifier gives 455 e- of it at slow, and the stretch row of 300 e- is out of reach.
+     - The noise runs of the transistor-level check with the per-device listing (run F2), the model's table in ``design/csa_shaper.toml``, and the ENC script against the CR-RC formula on an ideal amplifier in ``tests/test_enc.py`` (within 0.11 %). The sign-off's noise bench does not exist yet.
+   * - C3
+     - A plain rppd-cmim time constant spans 0.80 to 1.22 of nominal over the locked corners, a ratio of 1.53 against the 1.50 that 80 to 120 ns allows.
+     - Blocks the peaking-time row.
+     - None in attempt 1. The plan's MOS-capacitor C2 cannot stay in strong inversion over the shaper's swing at 1.14 V (analysis in ``doc/csa_shaper_design.rst``), so every shaping capacitor is cmim. The peaking time is 79.3 ns at fast and 119.8 ns at slow, and the row misses by 0.7 ns at fast. A time constant on a node that does not swing is the option left.
+     - The gain runs of the transistor-level check at every corner and crossing (run F2). The sign-off's gain bench does not exist yet.
+   * - C4
+     - The CI time of the second block did not add up.
+     - Blocks CI before the third block.
+     - Not settled yet. On the flat deck a range run with 13 charges takes 52 to 73 s, a pulse run 8 to 12 s and a gain run 4 to 6 s (run F2), so the sign-off's pulse bench must measure the range with far fewer pulses or a bisection. The extracted netlist, which will be slower, does not exist yet. The csa_shaper sign-off run in ``make`` takes about a second, since no bench runs.
+     - The per-bench times of the transistor-level check. The per-bench times of the sign-off do not exist yet.
+   * - C5
+     - An undershoot row judges only one sign of pole-zero error, and the rppd's own capacitance shortens the CSA decay below Rf Cf.
+     - Degrades the pile-up behaviour unseen.
+     - The residual is the largest distance from the baseline of either sign, 1 to 5 us after 300 fC, reported with its sign, and Rpz C1 is centred on the CSA's decay measured on the flat deck (730 ns at tt, against 787 ns for Rf Cf). Rpz C1 over that decay is 1.008 to 1.025 and the residual an undershoot of 0.09 to 0.19 % at every corner and crossing. The decay of the extracted CSA does not exist yet, and Rpz is to be centred again on it.
+     - ``tests/test_charge.py`` (tails of either sign) and the pulse runs of the transistor-level check (run F2). The ``drop_pole_zero`` fault stands in ``signoff/csa_shaper.toml`` and on the pending list until its patch and the pulse bench exist.
    * - U1
      - The input capacitor as first proposed, one gate of 6.5 x 10 um, has 350 to 550 Ohm of channel resistance in the kit's non-quasi-static model, which the quasi-static model of every bench leaves out. Only 0.53 to 0.64 pF remain at 500 MHz, and the review's model lost 7 to 10 % of bandwidth.
      - Degrades margin, and the bandwidth row may fail in silicon while every simulation passes.

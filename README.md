@@ -1,6 +1,6 @@
 # huiprimitives
 
-Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), drawn whole from primitive cells and signed off on its extraction, with the 1 pF detector of the specification and with a SiPM equivalent circuit at its input (`doc/sipm_tia.rst`, `doc/sipm_tia_layout.rst`).
+Analog layout primitives for IHP SG13G2 with the 1.2 V sg13_lv devices, and the detector front-end blocks built from them. Every primitive is one parameter class that gives an Hdl21 schematic and a KLayout layout drawn with the kit's SG13_dev PCells from the same sizes: `guard_ring`, `mirror` (with a row form that has no reference device), `diff_pair`, `resistor_array` and `cap_array`. The first block is a shunt-feedback transimpedance amplifier for a silicon photomultiplier (`sipm_tia`), drawn whole from primitive cells and signed off on its extraction, with the 1 pF detector of the specification and with a SiPM equivalent circuit at its input (`doc/sipm_tia.rst`, `doc/sipm_tia_layout.rst`). The second block, a charge-sensitive amplifier with a CR-RC shaper (`csa_shaper`), is sized and checked at transistor level on a flat deck (`doc/csa_shaper_design.rst`), but has no schematic, benches or layout yet, so its sign-off ends `SIGNOFF OPEN` with every row on `signoff/pending`.
 
 ## Set-up
 
@@ -11,7 +11,7 @@ make        # builds the virtual environment, every view from source, runs the o
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, fails when the library list of `signoff/sipm_tia.toml` differs from the primitive cells that `sipm_tia` places, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the amplifier's input pair and its mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizing (`design/sipm_tia.toml`), `make design-check` runs the transistor-level check of the sized amplifier at every corner and crossing (about 7 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, fails when the library list of `signoff/sipm_tia.toml` differs from the primitive cells that `sipm_tia` places, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the amplifier's input pair and its mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml` and `signoff run signoff/csa_shaper.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizings (`design/sipm_tia.toml`, `design/csa_shaper.toml`), `make design-check` runs the transistor-level checks of both sized blocks at every corner and crossing (about 7 and 10 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -33,12 +33,12 @@ The packages named in the specification were all served from PyPI at the pinned 
 |---|---|
 | `huiprimitives/` | the primitives, the library's cells taken from the blocks that place them (`cells.py`), and the build (`python -m huiprimitives.build`) |
 | `huiprimitives/blocks/` | blocks assembled from primitive cells: the schematic (`sipm_tia.py`) and the layout (`sipm_tia_layout.py`) of sipm_tia |
-| `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot, the loop gain and the ringing after a SiPM charge of the benches |
+| `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot, the loop gain and the ringing after a SiPM charge of the benches, and the charge gain, peaking time, baseline residual, charge range and ENC of a charge pulse |
 | `benches/sipm_tia/` | the ngspice testbenches of the specification's rows, run by the sign-off |
-| `huiprimitives/design/` | the sizing study of sipm_tia: corners, device tables, loop model, sizing model and the transistor-level check of the flat deck |
+| `huiprimitives/design/` | the sizing studies of sipm_tia and csa_shaper: corners, device tables, loop model, sizing models and the transistor-level checks of their flat decks |
 | `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossings configuration that `signoff sim` runs outside CI |
 | `tests/` | unit tests, their hand-written inputs (`tests/cases/`), and the planted faults that the sign-off applies to a copy (`tests/faults/`) |
-| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the datasheet of sipm_tia (`sipm_tia.rst`), its layout (`sipm_tia_layout.rst`), its figures at the crossings (`sipm_tia_crossings.rst`), its sizing study (`sipm_tia_design.rst`) and the design review table |
+| `doc/` | the reference manual (`primitives.rst`), the own layout checks (`layout_checks.rst`), the datasheet of sipm_tia (`sipm_tia.rst`), its layout (`sipm_tia_layout.rst`), its figures at the crossings (`sipm_tia_crossings.rst`), its sizing study (`sipm_tia_design.rst`), the sizing study of csa_shaper (`csa_shaper_design.rst`) and the design review table |
