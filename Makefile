@@ -45,6 +45,7 @@ picture: $(STAMP)
 design: $(STAMP)
 	$(PYTHON) -m huiprimitives.design.device_tables
 	$(PYTHON) -m huiprimitives.design.sipm_tia
+	$(PYTHON) -m huiprimitives.design.csa_shaper
 
 design-check: $(STAMP)
 	$(PYTHON) -m huiprimitives.design.check

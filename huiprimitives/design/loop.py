@@ -160,8 +160,17 @@ def margin(loop, low=None, high=None, per_decade=200):
     if loop.denominator[0] != 0 and loop.numerator[0] != 0 and loop.dc < 0:
         raise LoopError(f"loop gain is negative at DC ({loop.dc:.4g}), the feedback is positive")
     low, high = _span(loop, low, high)
+    return crossover(loop.response, low, high, per_decade)
+
+
+def crossover(response, low, high, per_decade=200):
+    """Crossover (Hz) and phase margin (degrees) of a loop gain given by its complex value over frequency (Hz)."""
+    if not (math.isfinite(low) and math.isfinite(high) and 0 < low < high):
+        raise ParameterError("frequency range", (low, high), "finite frequencies with 0 < low < high")
     frequency = _grid(low, high, per_decade)
-    value = loop.response(frequency)
+    value = np.asarray(response(frequency), dtype=complex)
+    if not np.all(np.isfinite(value)):
+        raise LoopError("the loop gain is not finite on the frequency grid")
 
     # sign changes of log|T|
     with np.errstate(divide="ignore"):
@@ -170,7 +179,7 @@ def margin(loop, low=None, high=None, per_decade=200):
     edges = np.flatnonzero(above[:-1] != above[1:])
 
     def gain(f):
-        return math.log(abs(loop.response(f)))
+        return math.log(abs(complex(np.asarray(response(np.array([f])))[0])))
 
     crossings = tuple(_bisect(gain, frequency[k], frequency[k + 1]) for k in edges)
     if len(crossings) != 1:
@@ -179,7 +188,7 @@ def margin(loop, low=None, high=None, per_decade=200):
     # phase unwrapped from the low end of the grid
     k = edges[0]
     phase = np.unwrap(np.angle(value))
-    angle = float(np.angle(loop.response(crossings[0])))
+    angle = float(np.angle(np.asarray(response(np.array([crossings[0]])))[0]))
     angle += 2 * math.pi * round((phase[k] - angle) / (2 * math.pi))
     return Margin("single", crossings, crossings[0], 180 + math.degrees(angle))
 
@@ -306,6 +315,71 @@ def overshoot(transfer):
     return step(transfer).overshoot
 
 
+# impulse response
+
+@dataclass(frozen=True)
+class Response:
+    """Impulse response, the sum over the poles (rad/s) of residue exp(pole (t - delay)), valid from t = delay on (s)."""
+
+    poles: np.ndarray
+    residues: np.ndarray
+    delay: float = 0.0
+
+    @classmethod
+    def of(cls, transfer):
+        """Impulse response of a strictly proper transfer, from its partial fractions."""
+        if len(transfer.numerator) >= len(transfer.denominator):
+            raise LoopError("the transfer is not strictly proper, so its impulse response holds an impulse")
+        poles = _separate(_roots(transfer.denominator))
+        difference = poles[:, None] - poles[None, :]
+        np.fill_diagonal(difference, 1)
+        residues = P.polyval(poles, transfer.numerator) / (transfer.denominator[-1] * difference.prod(axis=1))
+        return cls(poles, residues)
+
+    def __call__(self, t):
+        t = np.atleast_1d(np.asarray(t, dtype=float)) - self.delay
+        return (self.residues * np.exp(np.outer(t, self.poles))).sum(axis=1).real
+
+    def slope(self, t):
+        t = np.atleast_1d(np.asarray(t, dtype=float)) - self.delay
+        return (self.residues * self.poles * np.exp(np.outer(t, self.poles))).sum(axis=1).real
+
+    def scaled(self, factor):
+        return Response(self.poles, self.residues * factor, self.delay)
+
+    def widened(self, width):
+        """Response to the unit charge spread evenly over width (s), from the end of the spread on.
+
+        From t = width on it is the sum of residue (exp(pole width) - 1) / (pole width) exp(pole (t - width)).
+        """
+        spread = self.poles * width
+        share = np.ones_like(spread)
+        moving = spread != 0
+        share[moving] = np.expm1(spread[moving]) / spread[moving]
+        return Response(self.poles, self.residues * share, self.delay + width)
+
+    def at(self, frequency):
+        """Laplace transform at s = j 2 pi f, to compare with the transfer it came from."""
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        return np.exp(-s * self.delay) * (self.residues / (s[:, None] - self.poles)).sum(axis=1)
+
+    def peak(self, end, points=20000):
+        """Time (s) and value of the largest value from delay to end."""
+        if np.any(self.poles.real >= 0):
+            raise LoopError(f"the response does not decay, poles {np.round(self.poles, 3).tolist()}")
+        times = np.linspace(self.delay, end, points + 1)
+        values = self(times)
+        k = int(np.argmax(values))
+        if k == 0 or k == points:
+            raise LoopError(f"the largest value lies at {times[k]:.4g} s, an end of the span, so there is no peak")
+
+        def slope(t):
+            return float(self.slope(t)[0])
+
+        time = _bisect(slope, times[k - 1], times[k + 1], geometric=False) if slope(times[k - 1]) > 0 > slope(times[k + 1]) else times[k]
+        return float(time), float(self(time)[0])
+
+
 # nodal analysis
 
 def _determinant(matrix):
@@ -403,6 +477,77 @@ class Network:
         for (row, column), coefficients in self.entries.items():
             matrix[row, column] = P.polyval(s, coefficients)
         return matrix
+
+    def matrices(self):
+        """Conductance and capacitance matrices G and C of Y(s) = G + s C."""
+        size = len(self.nodes)
+        conductance, capacitance = np.zeros((size, size)), np.zeros((size, size))
+        for (row, column), coefficients in self.entries.items():
+            coefficients = _trim(coefficients)
+            if len(coefficients) > 2:
+                raise LoopError(f"entry {self.nodes[row]}, {self.nodes[column]} is not first order in s")
+            conductance[row, column] = coefficients[0]
+            if len(coefficients) == 2:
+                capacitance[row, column] = coefficients[1]
+        return conductance, capacitance
+
+    def _solve(self, frequencies, node, transposed):
+        conductance, capacitance = self.matrices()
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequencies, dtype=float))
+        matrix = conductance[None] + s[:, None, None] * capacitance[None]
+        unit = np.zeros((s.size, len(self.nodes), 1), dtype=complex)
+        unit[:, self._node(node, ground=False)] = 1
+        return np.linalg.solve(np.transpose(matrix, (0, 2, 1)) if transposed else matrix, unit)[..., 0]
+
+    def transimpedances(self, frequencies, probe):
+        """v(probe) per unit current driven into each node, as an array (frequency, node)."""
+        return self._solve(frequencies, probe, transposed=True)
+
+    def voltages(self, frequencies, source):
+        """Node voltages per unit current driven into node source, as an array (frequency, node)."""
+        return self._solve(frequencies, source, transposed=False)
+
+    def impulse(self, source, probes):
+        """Impulse response of v(probe) to a unit charge driven into node source, by probe.
+
+        C is split by its singular values: the combinations of node voltages without
+        capacitance are eliminated through G, and the state matrix of the rest is taken
+        apart into its eigenvalues. The partial fractions must give back the node equations'
+        own solution at the geometric middle of the poles, which also catches a probe that
+        follows the charge without delay.
+        """
+        conductance, capacitance = self.matrices()
+        left, values, right = np.linalg.svd(capacitance)
+        rank = int(np.count_nonzero(values > values[0] * len(values) * EPSILON)) if values.size and values[0] > 0 else 0
+        if rank == 0:
+            raise LoopError("the network holds no capacitance")
+        mixed = left.T @ conductance @ right.T
+        drive = left.T[:, self._node(source, ground=False)]
+        kept, rest = slice(0, rank), slice(rank, None)
+
+        # combinations without capacitance follow the others
+        follow = np.zeros((len(values) - rank, rank))
+        direct = np.zeros(len(values) - rank)
+        if rank < len(values):
+            follow = -np.linalg.solve(mixed[rest, rest], mixed[rest, kept])
+            direct = np.linalg.solve(mixed[rest, rest], drive[rest])
+        reduced = mixed[kept, kept] + mixed[kept, rest] @ follow
+        state = -reduced / values[kept, None]
+        entry = (drive[kept] - mixed[kept, rest] @ direct) / values[kept]
+        poles, vectors = np.linalg.eig(state)
+        weights = np.linalg.solve(vectors, entry)
+
+        found = {}
+        for probe in probes:
+            row = right.T[self._node(probe, ground=False)]
+            found[probe] = Response(poles, (row[kept] + row[rest] @ follow) @ vectors * weights)
+
+        middle = math.exp(np.mean(np.log(np.abs(poles[poles != 0])))) / (2 * math.pi)
+        for probe in probes:
+            wanted = self.transimpedances([middle], probe)[0, self._node(source, ground=False)]
+            if abs(found[probe].at(middle)[0] - wanted) > 1e-6 * abs(wanted):
+                raise LoopError(f"the partial fractions of v({probe}) miss the node equations at {middle:.4g} Hz")
+        return found
 
     def impedances(self, frequency, probe):
         """v(probe) per unit current driven into each node, by node name, at one frequency."""

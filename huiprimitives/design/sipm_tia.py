@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import device_tables
+from . import csa_flat_deck, device_tables, flat_deck
 from .corners import BY_NAME, CORNERS
 from .loop import LoopError, Network, tia_result
 from .sizes import SIZES
@@ -47,16 +47,8 @@ JUNCTION_F_PER_UM = 0.17e-15
 # at tt with 1.0 V on an NMOS of 6.5 x 10 um (0.81 pF) and 0.75 V on a PMOS of 10 x 10 um (1.20 pF)
 GATE_F_PER_UM2 = 12.5e-15
 
-NMOS = "sg13_lv_nmos"
-PMOS = "sg13_lv_pmos"
-DEVICE = {
-    "bias_diode": NMOS, "bias_wide": NMOS, "bias_mirror": PMOS, "bias_pdiode": PMOS,
-    "line_nsource": PMOS, "line_ndiode": NMOS, "line_psink": NMOS, "line_pdiode": PMOS,
-    "line_osink": NMOS, "line_odiode": PMOS, "casc_sink": NMOS, "casc_diode": PMOS,
-    "ref_sink": NMOS, "tail": NMOS, "pair_a": NMOS, "pair_b": NMOS, "fold_a": PMOS, "fold_b": PMOS,
-    "casc_a": PMOS, "casc_b": PMOS, "load_a": NMOS, "load_b": NMOS, "driver": NMOS,
-    "gain_load": PMOS, "follower": PMOS, "pull_up": PMOS,
-}
+# device of each MOS role of the two blocks' flat decks, which agree on the roles they share
+DEVICE = {role: f"sg13_lv_{kind}" for roles in (flat_deck.ROLES, csa_flat_deck.ROLES) for role, (kind, *_) in roles.items()}
 
 
 class SizingError(RuntimeError):

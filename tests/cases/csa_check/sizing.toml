@@ -228,12 +228,6 @@ l = 1.0
 fingers = 2
 units = 6
 
-[sizes.decap_out]
-w = 10.0
-l = 10.0
-fingers = 1
-units = 3
-
 [sizes.rb]
 w = 1.0
 l = 18.5
@@ -292,6 +286,11 @@ units = 1
 w = 10.0
 l = 10.0
 units = 52
+
+[sizes.c_out]
+w = 10.0
+l = 10.0
+units = 13
 
 [sizes.c1]
 w = 20.0
