@@ -22,7 +22,7 @@ from huiprimitives.design.csa_check import (
     sipm_figures,
     staircase_range,
 )
-from huiprimitives.design.csa_flat_deck import FEEDBACK, PASSIVES, ROLES
+from huiprimitives.design.csa_flat_deck import FEEDBACK, PASSIVES, ROLES, subckt
 from huiprimitives.design.toml_out import dumps
 from huiprimitives.measure.charge import linear_range
 from huiprimitives.measure.enc import ELECTRON_C
@@ -495,3 +495,25 @@ def test_noise_listing_at_tt(folder):
     assert set(run.roles) == {*ROLES, *PASSIVES, *FEEDBACK}
     assert run.frequency[0] == 100 and run.frequency[-1] == pytest.approx(1e10)
     assert np.all(run.inoise > 0)
+
+
+# committed outputs
+
+def test_committed_flat_deck_is_the_generator_output():
+    sizes, _ = csa_check.load_sizing(csa_check.SIZING)
+    written = check.deck_text(sizes, check.shown_path(csa_check.SIZING), subckt, csa_check.COMMAND)
+    assert csa_check.DECK.read_text() == written
+
+
+def test_committed_table_carries_the_committed_predictions():
+    _, predictions = csa_check.load_sizing(csa_check.SIZING)
+    expected = {corner: csa_check.corner_predictions(csa_check.SIZING, predictions, corner)[0] for corner in predictions}
+    lines = [line for line in csa_check.TABLE.read_text().splitlines() if not line.startswith("#")]
+    found = 0
+    for corner, leak, figure, predicted, _, _ in (line.split(",") for line in lines[1:]):
+        if corner not in expected:
+            continue
+        value = expected[corner].get((figure, leak))
+        assert predicted == ("" if value is None else check.number(value)), (corner, leak, figure)
+        found += predicted != ""
+    assert found > 0

@@ -748,14 +748,14 @@ def main(argv=None):
             tables = {}
             for corner in corners:
                 tables[corner.name], left = corner_predictions(options.sizing, predictions, corner.name)
-                unused += [f"{corner.name}.{key}" for key in left]
+                unused += [key for key in left if key not in unused]
             predictions = tables
     except CheckError as error:
         sys.exit(f"{COMMAND}: {error}")
     if predictions is None:
         print(f"{options.sizing} has no [prediction] table, so the predicted column is left empty", file=sys.stderr)
     if unused:
-        print(f"predictions that name no figure, left out: {', '.join(unused)}", file=sys.stderr)
+        print(f"predictions that name no figure of the check, left out: {', '.join(unused)}", file=sys.stderr)
 
     options.deck.parent.mkdir(parents=True, exist_ok=True)
     options.deck.write_text(check.deck_text(sizes, shown_path(options.sizing), subckt, COMMAND))
