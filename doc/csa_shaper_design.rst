@@ -38,7 +38,7 @@ DC levels
 
 IN sits at VREF, so the CSA output rests at VREF less the leakage drop across Rf and falls by Q/Cf. The shaper's DC path runs from ``csa`` through Rpz and Rd to ``sg`` and on through R2 to OUT, so OUT rests at VG (1 + k) minus k times the CSA output, where k = R2 / (Rpz + Rd) = 0.25. With VG at one third of VDD, OUT rests at 0.25 to 0.30 V and rises to about 0.75 V at 300 fC, which leaves the output stage's PMOS load more than 0.2 V at slow. The leakage raises OUT by k times its drop in Rf (about 32 mV at 100 nA). The shaper's input pair is PMOS because its gates sit at VG, near 0.4 V.
 
-In the flat deck the CSA rests 22 mV below the divider's VREF at tt (0.911 against 0.933 V) and 8 mV below it at slow. The difference is the gate leakage of decap_r and the pair through the 0.5 MOhm filter, which the model leaves out.
+In the flat deck the CSA rests 22 mV below the divider's VREF at tt (0.911 against 0.933 V). The difference is the gate current of decap_r through the 0.5 MOhm filter, about 40 nA at tt and 170 nA at fast_hot by the kit's model, which lowers VREF by 20 mV at tt and 68 mV at fast_hot. The model carries it, and its shot noise is most of decap_r's share of the ENC.
 
 Runs
 ----
@@ -54,13 +54,180 @@ Runs
      - ``python -m huiprimitives.design.csa_check --jobs 3`` with the sizes alone (no predictions), seven corners and crossings, 20 mismatch samples at slow, 766 s
      - ``csa_sizes.py`` of f6d414f
    * - F2
-     - ``python -m huiprimitives.design.csa_check --jobs 4`` with the model's predictions, the run behind ``design/csa_shaper_check.csv``
-     - the same sizes
+     - ``python -m huiprimitives.design.csa_check --jobs 6`` with the model's predictions, the run behind ``design/csa_shaper_check.csv`` (368 s)
+     - ``design/csa_shaper.toml`` of c251e9e
    * - M1
-     - ``python -m huiprimitives.design.csa_shaper``, the run behind ``design/csa_shaper.toml``
-     - the same sizes
+     - ``python -m huiprimitives.design.csa_shaper``, the run behind ``design/csa_shaper.toml`` (13 s)
+     - ``csa_sizes.py`` of f6d414f, model of 13841ae
 
-The simulated figures of F1 and F2 are the same run of the same deck. The designs before attempt 1 were explored with ad hoc decks of the same generator and are not kept. The findings that shaped attempt 1 are given below with the figures those decks gave.
+Every simulated figure of F2 equals that of F1 to the digits of the table. The designs before attempt 1 were explored with decks of the same generator that are not kept, and the findings that shaped attempt 1 are given below with the figures those decks gave.
+
+Figures at every corner
+-----------------------
+
+Simulated figures of run F2, with the model's prediction (run M1) in parentheses. Leak is 0 unless the line says otherwise. The SiPM member with the least margin is 10k/0.02p at every corner and crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 10 10 10 10 11 11
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - slow_cold
+     - fast_hot
+     - ss_low_passives
+     - ff_high_passives
+   * - charge gain, 20 fC (mV/fC)
+     - 1.405 (1.404)
+     - 1.273 (1.27)
+     - 1.567 (1.569)
+     - 1.277 (1.275)
+     - 1.559 (1.56)
+     - 1.558 (1.559)
+     - 1.279 (1.278)
+   * - charge gain with 100 nA
+     - 1.405 (1.405)
+     - 1.273 (1.271)
+     - 1.567 (1.57)
+     - 1.277 (1.275)
+     - 1.56 (1.561)
+     - 1.56 (1.561)
+     - 1.279 (1.278)
+   * - peaking time (ns)
+     - 98.34 (97.8)
+     - 119.8 (119.6)
+     - 79.34 (78.77)
+     - 117.1 (117.3)
+     - 81.79 (81.2)
+     - 82.84 (82.54)
+     - 115.2 (114.8)
+   * - ENC (e-)
+     - 585.1 (571.5)
+     - 670.6 (654.2)
+     - 493.8 (484.6)
+     - 529.2 (527.8)
+     - 633.5 (615.3)
+     - 629.4 (621.8)
+     - 534.7 (526.9)
+   * - ENC with 100 nA (e-)
+     - 585.2 (571.8)
+     - 670.7 (654.6)
+     - 493.9 (484.8)
+     - 529.5 (528.2)
+     - 633.6 (615.6)
+     - 629.6 (622.2)
+     - 534.8 (527.2)
+   * - ENC and shot noise at 100 nA (e-)
+     - 664.9 (653.1)
+     - 755.9 (741.8)
+     - 569.4 (561.4)
+     - 631.9 (630.9)
+     - 695.4 (679)
+     - 691.9 (685.2)
+     - 636 (629.6)
+   * - linear range, 100 nA (fC)
+     - 465.7 (449.7)
+     - 491.1 (476.4)
+     - 453.9 (350.3)
+     - 326.2 (343.7)
+     - 382.5 (365.6)
+     - 405.8 (376.1)
+     - 506.9 (411.8)
+   * - residual after 300 fC (%)
+     - -0.1579 (-0.1558)
+     - -0.09281 (-0.08377)
+     - -0.1755 (-0.1793)
+     - -0.09631 (-0.09178)
+     - -0.1797 (-0.1816)
+     - -0.1869 (-0.1886)
+     - -0.08565 (-0.0803)
+   * - CSA decay (ns)
+     - 730.2 (730.3)
+     - 898.9 (900)
+     - 581.3 (580.6)
+     - 880.1 (881)
+     - 593.7 (593.1)
+     - 593.4 (592.7)
+     - 880.5 (881.4)
+   * - supply current (mA)
+     - 0.9271 (0.9284)
+     - 0.9145 (0.9099)
+     - 0.9166 (0.9166)
+     - 0.5802 (0.5805)
+     - 1.3 (1.303)
+     - 1.174 (1.166)
+     - 0.7156 (0.7155)
+   * - phase margin, 1 pF (deg)
+     - 77.48 (77.07)
+     - 78.91 (78.49)
+     - 75.48 (75.13)
+     - 76 (77.15)
+     - 77.73 (78.02)
+     - 76.68 (76.26)
+     - 77.65 (77.98)
+   * - phase margin, SiPM family (deg)
+     - 74.95 (74.84)
+     - 78.75 (78.5)
+     - 70.37 (70.76)
+     - 73.39 (76.16)
+     - 75.13 (76.01)
+     - 74.33 (74.87)
+     - 74.99 (76.1)
+
+Over the 20 mismatch samples at slow, with 100 nA, the linear range is 481.4 fC at the worst (seed 3) and 500.4 fC at the best.
+
+Against the rows of the specification, at the three corners and with both leakages:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 28 32
+
+   * - Row
+     - Limit
+     - Worst of tt, slow and fast (run F2)
+     - Margin
+   * - charge_gain
+     - 1.19 to 1.61 mV/fC
+     - 1.273 (slow), 1.567 (fast)
+     - 7.0 % over the floor, 2.7 % under the ceiling
+   * - peaking_time
+     - 80 to 120 ns
+     - 79.3 (fast), 119.8 (slow)
+     - 0.9 % short at fast, 0.2 % under the ceiling at slow
+   * - enc
+     - 600 e-
+     - 670.7 (slow), 585.2 (tt)
+     - 11.8 % over at slow, 2.5 % under at tt
+   * - linear_range
+     - 300 fC
+     - 453.9 (fast), 481.4 (worst sample at slow)
+     - 51 % (326.2 fC at the slow_cold crossing, 8.7 %)
+   * - baseline_residual
+     - 1 %
+     - -0.18 % (fast)
+     - 0.82 points
+   * - supply_current
+     - 1 mA
+     - 0.927 (tt)
+     - 7.3 % (1.30 mA at the fast_hot crossing)
+   * - sipm_phase_margin
+     - 45 deg
+     - 70.4 (fast)
+     - 25 degrees
+   * - enc_low (stretch)
+     - 300 e-
+     - 670.7 (slow)
+     - not met
+   * - area (stretch)
+     - 10000 um2
+     - no layout yet
+     - the arrays alone are 57947 um2 as the library draws them (run M1)
+
+The model agrees with the flat deck within 1 % on charge gain, peaking time and supply current, within 3 % on ENC and the CSA decay, and within 3 degrees on the margins. Its ENC is 0.2 to 2.9 % low because the channel noise of the MOS capacitors is left out and the fold sources and the shaper's devices each come out 3 to 10 % low. The linear range is its weakest figure: the model ends the range at the first of three limits (the CSA output at ground, OUT at its load's saturation edge, and the shaper's output device cut off at the pulse's initial slope), and the last is pessimistic at fast and ff_high_passives (350 and 412 fC against 454 and 507 fC), where the output device is cut off for 7 to 10 ns with under 1 % of gain lost. At slow_cold the same limit gives 344 fC, inside the bracket of the flat deck's staircase, whose gain holds to 325 fC and jumps by 22 % at 350 fC. The model also found two things in the circuit that unit ratios hide. The fold sources run at 0.28 V against a saturation voltage near 0.4 V and carry 9 to 13 % less than four units, so the cascodes carry about 14 uA instead of I0. And VREF sits below its divider's value by the gate current of decap_r through rflt_r.
+
+The array areas (run M1) are 21777 um2 for C1, 9935 um2 for C2, 8053 um2 for Cc2, 5632 um2 for C_out, 2315 um2 each for Cf and Cc, 2606 um2 for Rf and 57947 um2 for every array together, dummies and rings included. The cmim units of 10 um with a ring of dummies make C_out, Cf and Cc four to six times their capacitor area.
 
 Budgets as found
 ----------------
@@ -68,7 +235,7 @@ Budgets as found
 Supply current
 ~~~~~~~~~~~~~~
 
-The bias current I0 is 31.6 uA at tt. The CSA takes 348 uA (the fold sources 253 uA, which carry the 190 uA tail and 32 uA in each cascode, and the output stage 95 uA), the shaper amplifier 411 uA (221 uA tail, 190 uA output stage), and the bias core, its lines and the two dividers 168 uA. That is 0.927 mA at tt, 0.915 mA at slow and 0.917 mA at fast in run F2. The plan's split was 0.3 to 0.4 mA for the CSA and 0.2 to 0.3 mA for the shaper amplifier. The shaper amplifier needs more because of its slew (below). The bias cell's current follows temperature and the resistor corner, so the crossings fast_hot and ss_low_passives draw 1.30 and 1.17 mA, over the 1 mA of the row, while slow_cold draws 0.58 mA. The row is judged at the three corners of the specification, and the crossings are reported here.
+The bias current I0 is 31.6 uA at tt. By the model (run M1) the CSA takes 327 uA (the fold sources 2 x 115 uA, which carry the 204 uA tail and 14 uA in each cascode, and the output stage 97 uA), the shaper amplifier 430 uA (225 uA tail, 205 uA output stage), and the bias core, its lines and the two dividers 171 uA. The flat deck draws 0.927 mA at tt, 0.915 mA at slow and 0.917 mA at fast (run F2). The plan's split was 0.3 to 0.4 mA for the CSA and 0.2 to 0.3 mA for the shaper amplifier. The shaper amplifier needs more because of its slew (below). The bias cell's current follows temperature and the resistor corner, so the crossings fast_hot and ss_low_passives draw 1.30 and 1.17 mA, over the 1 mA of the row, while slow_cold draws 0.58 mA. The row is judged at the three corners of the specification, and the crossings are reported here.
 
 Noise
 ~~~~~
@@ -205,7 +372,7 @@ The plan's remedy is a shaping capacitor made partly or wholly of MOS gate capac
 Pole-zero cancellation
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The CSA's own decay is shorter than Rf Cf (730 against 787 ns at tt), because of the rppd's distributed capacitance and the finite loop gain. Rpz C1 is 741.5 ns at tt, so Rpz C1 over the measured decay is 1.008 to 1.025 at every corner and crossing, and the largest distance from the baseline between 1 and 5 us after 300 fC is an undershoot of 0.09 to 0.19 % of the peak. The residual row judges both signs, and the check reports the sign. The decay on the extracted CSA will differ, so Rpz is to be centred again on it.
+The CSA's own decay is shorter than Rf Cf (730 against 787 ns at tt), because Rf's body capacitance to substrate, distributed along it, carries part of the feedback. The model gives the decay within 0.2 % at every corner with that capacitance in its node equations. Rpz C1 is 741.5 ns at tt, so Rpz C1 over the measured decay is 1.008 to 1.025 at every corner and crossing, and the largest distance from the baseline between 1 and 5 us after 300 fC is an undershoot of 0.09 to 0.19 % of the peak. The residual row judges both signs, and the check reports the sign. The decay on the extracted CSA will differ, so Rpz is to be centred again on it.
 
 Choice of Rf
 ~~~~~~~~~~~~
