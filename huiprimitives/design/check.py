@@ -794,15 +794,16 @@ def timing_text(timings, total):
     return "\n".join(lines)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="ngspice check of the sized sipm_tia at every corner")
-    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file with [sizes] and [prediction] tables")
+def options_and_corners(argv, command, block, sizing=SIZING, runs=RUNS, deck=DECK, table=TABLE):
+    """The command line of a transistor-level check, and the corners it names in their order."""
+    parser = argparse.ArgumentParser(prog=command, description=f"ngspice check of the sized {block} at every corner")
+    parser.add_argument("--sizing", type=Path, default=sizing, help="sizing file with [sizes] and optional [prediction] tables")
     parser.add_argument("--corners", default=",".join(corner.name for corner in CORNERS), help="comma-separated corner names")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples at the slow corner, seeds 1 to N")
+    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples of the range at the slow corner, seeds 1 to N")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="folder for the run folders")
-    parser.add_argument("--deck", type=Path, default=DECK)
-    parser.add_argument("--table", type=Path, default=TABLE)
+    parser.add_argument("--runs", type=Path, default=runs, help="folder for the run folders")
+    parser.add_argument("--deck", type=Path, default=deck)
+    parser.add_argument("--table", type=Path, default=table)
     options = parser.parse_args(argv)
 
     names = [name.strip() for name in options.corners.split(",") if name.strip()]
@@ -811,7 +812,11 @@ def main(argv=None):
         parser.error(f"unknown corner {', '.join(unknown)}; known are {', '.join(BY_NAME)}")
     if options.jobs < 1 or options.samples < 0:
         parser.error("--jobs must be at least 1 and --samples at least 0")
-    corners = [corner for corner in CORNERS if corner.name in names]
+    return options, [corner for corner in CORNERS if corner.name in names]
+
+
+def main(argv=None):
+    options, corners = options_and_corners(argv, COMMAND, "sipm_tia")
 
     try:
         sizes, predictions = load_sizing(options.sizing)

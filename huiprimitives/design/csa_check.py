@@ -1,4 +1,3 @@
-import argparse
 import math
 import re
 import sys
@@ -34,7 +33,7 @@ from .check import (
     worst_sample,
     wrdata,
 )
-from .corners import BY_NAME, CORNERS, Corner
+from .corners import BY_NAME, Corner
 from .csa_flat_deck import FEEDBACK, PASSIVES, ROLES, subckt
 from .flat_deck import units
 
@@ -76,7 +75,6 @@ RANGE_PERIOD_S = 4e-6
 # onoise^2 f at 1 GHz is still 1 % of the integral
 NOISE_STOP_HZ = 1e10
 
-SAMPLES = 20
 
 # the timeouts only stop a hung ngspice
 TIMEOUT_S = {"gain": 300, "pulse": 300, "range": 900, "noise": 300, "loop": 300}
@@ -723,23 +721,7 @@ def report(results, predictions, roles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog=COMMAND, description="ngspice check of the sized csa_shaper at every corner")
-    parser.add_argument("--sizing", type=Path, default=SIZING, help="sizing file with [sizes] and optional [prediction] tables")
-    parser.add_argument("--corners", default=",".join(corner.name for corner in CORNERS), help="comma-separated corner names")
-    parser.add_argument("--samples", type=int, default=SAMPLES, help="mismatch samples of the range at the slow corner, seeds 1 to N")
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--runs", type=Path, default=RUNS, help="folder for the run folders")
-    parser.add_argument("--deck", type=Path, default=DECK)
-    parser.add_argument("--table", type=Path, default=TABLE)
-    options = parser.parse_args(argv)
-
-    names = [name.strip() for name in options.corners.split(",") if name.strip()]
-    unknown = [name for name in names if name not in BY_NAME]
-    if unknown or not names:
-        parser.error(f"unknown corner {', '.join(unknown)}; known are {', '.join(BY_NAME)}")
-    if options.jobs < 1 or options.samples < 0:
-        parser.error("--jobs must be at least 1 and --samples at least 0")
-    corners = [corner for corner in CORNERS if corner.name in names]
+    options, corners = check.options_and_corners(argv, COMMAND, "csa_shaper", SIZING, RUNS, DECK, TABLE)
 
     try:
         sizes, predictions = load_sizing(options.sizing)

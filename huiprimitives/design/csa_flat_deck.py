@@ -1,20 +1,16 @@
+from . import flat_deck
 from .flat_deck import microns, units
+
+# the bias core and the n and p lines of sipm_tia, unchanged
+SHARED = (
+    "bias_diode", "bias_wide", "bias_mirror", "bias_pdiode", "start_pull", "start_sense", "start_kick",
+    "line_nsource", "line_ndiode", "line_psink", "line_pdiode",
+)
 
 # drain, gate, source and bulk of each MOS role
 ROLES = {
-    # bias core, as in sipm_tia: beta multiplier with a start-up path
-    "bias_diode": ("nmos", "nb", "nb", "vss", "vss"),
-    "bias_wide": ("nmos", "pb", "nb", "rb", "vss"),
-    "bias_mirror": ("pmos", "nb", "pb", "vdd", "vdd"),
-    "bias_pdiode": ("pmos", "pb", "pb", "vdd", "vdd"),
-    "start_pull": ("pmos", "st", "vss", "vdd", "vdd"),
-    "start_sense": ("nmos", "st", "nb", "vss", "vss"),
-    "start_kick": ("nmos", "pb", "st", "vss", "vss"),
-    # bias lines
-    "line_nsource": ("pmos", "nd", "pb", "vdd", "vdd"),
-    "line_ndiode": ("nmos", "nd", "nd", "vss", "vss"),
-    "line_psink": ("nmos", "pd", "nb", "vss", "vss"),
-    "line_pdiode": ("pmos", "pd", "pd", "vdd", "vdd"),
+    **{role: flat_deck.ROLES[role] for role in SHARED},
+    # the o line runs through an rppd filter to po
     "line_osink": ("nmos", "pr", "nb", "vss", "vss"),
     "line_odiode": ("pmos", "pr", "pr", "vdd", "vdd"),
     "casc_sink": ("nmos", "cb", "nd", "vss", "vss"),
