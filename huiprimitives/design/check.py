@@ -815,6 +815,18 @@ def options_and_corners(argv, command, block, sizing=SIZING, runs=RUNS, deck=DEC
     return options, [corner for corner in CORNERS if corner.name in names]
 
 
+def exit_on_failures(errors, missing):
+    """Print the runs that failed and the figures without a value, and exit 1 when there are any."""
+    for error in errors:
+        print(error, file=sys.stderr)
+    if missing:
+        print(f"{len(missing)} figures without a value:", file=sys.stderr)
+        for line in missing:
+            print(f"  {line}", file=sys.stderr)
+    if errors or missing:
+        sys.exit(1)
+
+
 def main(argv=None):
     options, corners = options_and_corners(argv, COMMAND, "sipm_tia")
 
@@ -843,20 +855,13 @@ def main(argv=None):
     print()
     print(timing_text(timings, total))
 
-    for error in errors:
-        print(error, file=sys.stderr)
     missing = [
         f"{label} {name}: {value}"
         for label, figures in results.items()
         for name, value in figures.items()
         if isinstance(value, Failed)
     ]
-    if missing:
-        print(f"{len(missing)} figures without a value:", file=sys.stderr)
-        for line in missing:
-            print(f"  {line}", file=sys.stderr)
-    if errors or missing:
-        sys.exit(1)
+    exit_on_failures(errors, missing)
 
 
 if __name__ == "__main__":

@@ -756,20 +756,13 @@ def main(argv=None):
     print()
     print(timing_text(timings, total))
 
-    for error in errors:
-        print(error, file=sys.stderr)
     missing = [
         f"{label} {name} leak {leak}: {value}"
         for label, figures in results.items()
         for (name, leak), value in figures.items()
         if isinstance(value, Failed)
     ]
-    if missing:
-        print(f"{len(missing)} figures without a value:", file=sys.stderr)
-        for line in missing:
-            print(f"  {line}", file=sys.stderr)
-    if errors or missing:
-        sys.exit(1)
+    check.exit_on_failures(errors, missing)
 
 
 if __name__ == "__main__":

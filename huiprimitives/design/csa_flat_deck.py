@@ -1,5 +1,5 @@
 from . import flat_deck
-from .flat_deck import microns, units
+from .flat_deck import flat_cells
 
 # the bias core and the n and p lines of sipm_tia, unchanged
 SHARED = (
@@ -71,21 +71,9 @@ FEEDBACK = {
     "cf": ("cap_cmim", "csa", "in"),
 }
 
-PORTS = ("in", "out", "vdd", "vss")
 CORE_PORTS = ("in", "csa", "out", "vdd", "vss")
 
 
 def subckt(sizes, name="csa_shaper_flat"):
-    lines = [f".subckt {name}_core {' '.join(CORE_PORTS)}"]
-    for role, (kind, *nets) in ROLES.items():
-        size = sizes[role]
-        for index in range(size["units"]):
-            lines.append(
-                f"x{role}_{index} {' '.join(nets)} sg13_lv_{kind} w={microns(size['w'] * size['fingers'])} l={microns(size['l'])} ng={size['fingers']}"
-            )
-    lines += units(sizes, PASSIVES)
-    lines += [f".ends {name}_core", "", f".subckt {name}_feedback csa in vss"]
-    lines += units(sizes, FEEDBACK)
-    lines += [f".ends {name}_feedback", "", f".subckt {name} {' '.join(PORTS)}"]
-    lines += [f"xcore in csa out vdd vss {name}_core", f"xfeedback csa in vss {name}_feedback", f".ends {name}"]
-    return "\n".join(lines)
+    """The block's flat subcircuits, the loop broken at the CSA output csa."""
+    return flat_cells(sizes, name, ROLES, PASSIVES, FEEDBACK, CORE_PORTS, "csa")

@@ -18,6 +18,7 @@ import numpy as np
 
 from ..cap_array import MAX_UNITS
 from ..measure import charge
+from ..measure.couplings import spice_number
 from ..measure.enc import ELECTRON_C, PER_DECADE, START_HZ
 from ..measure.pulse import MeasureError
 from . import check, device_tables
@@ -96,13 +97,6 @@ GROUPS = {
 }
 PAIR = ("pair_a", "pair_b")
 GROUP_NAMES = ("rf", "rd", "r2", "rpz", "pair_white", "pair_flicker", "csa_other", "shaper", "references", "bias")
-
-SCALE = {"k": 1e3, "p": 1e-12}
-
-
-def spice_number(text):
-    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
-
 
 def check_sizes(sizes):
     """Every role of the deck with its keys, each a positive number (whole where it counts)."""

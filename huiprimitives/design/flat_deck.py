@@ -82,24 +82,29 @@ def units(sizes, passives):
     return lines
 
 
-def subckt(sizes, name="sipm_tia_flat"):
-    """The amplifier as flat subcircuits of kit devices, each device a number of equal units.
+def flat_cells(sizes, name, roles, passives, feedback, core_ports, drive):
+    """A block as flat subcircuits of kit devices, each device a number of equal units.
 
-    NAME_core holds everything but the feedback network, with the follower output on out,
-    so that a loop-gain bench can break the loop there; NAME adds Rf and Cf from out to in.
+    NAME_core holds everything but the feedback network, which NAME_feedback puts from the
+    core's drive port to in, so that a loop-gain bench can break the loop there; NAME joins them.
     """
-    lines = [f".subckt {name}_core {' '.join(PORTS)}"]
-    for role, (kind, *nets) in ROLES.items():
+    lines = [f".subckt {name}_core {' '.join(core_ports)}"]
+    for role, (kind, *nets) in roles.items():
         size = sizes[role]
         model = f"sg13_lv_{kind}"
         for index in range(size["units"]):
             lines.append(f"x{role}_{index} {' '.join(nets)} {model} w={microns(size['w'] * size['fingers'])} l={microns(size['l'])} ng={size['fingers']}")
-    lines += units(sizes, PASSIVES)
-    lines += [f".ends {name}_core", "", f".subckt {name}_feedback out in vss"]
-    lines += units(sizes, FEEDBACK)
+    lines += units(sizes, passives)
+    lines += [f".ends {name}_core", "", f".subckt {name}_feedback {drive} in vss"]
+    lines += units(sizes, feedback)
     lines += [f".ends {name}_feedback", "", f".subckt {name} {' '.join(PORTS)}"]
-    lines += [f"xcore {' '.join(PORTS)} {name}_core", f"xfeedback out in vss {name}_feedback", f".ends {name}"]
+    lines += [f"xcore {' '.join(core_ports)} {name}_core", f"xfeedback {drive} in vss {name}_feedback", f".ends {name}"]
     return "\n".join(lines)
+
+
+def subckt(sizes, name="sipm_tia_flat"):
+    """The amplifier's flat subcircuits, the loop broken at the follower output out."""
+    return flat_cells(sizes, name, ROLES, PASSIVES, FEEDBACK, PORTS, "out")
 
 
 def header(corner, title):
