@@ -31,14 +31,14 @@ Structure
      - The beta multiplier of ``sipm_tia`` on rb with its start-up path, and four gate lines (n, p, cascode and o). Every branch current is a whole multiple of the bias current.
      - bias, start, line, casc_sink, casc_diode, decap_p, decap_c, decap_o, rflt_o
 
-Values are at tt. The reference for the charge amplifier is the charge-sensitive preamplifier of the dissertation TFT-Based Active Pixel Sensors for Large Area Thermal Neutron Detection (3.2 Charge Sensitive Preamplifier). There a JFET-input amplifier built from discrete parts collects the charge on 0.2 pF and resets through the gate junction of a forward-biased JFET. Here the input is the NMOS pair of a folded cascode, because a common-source input would hold IN at one gate-source voltage and leave the output no room to fall (review case C1). The reset is an rppd resistor, so no forward-biased or ideal element is needed, and the leakage current flows in it. Cf is 0.61 pF instead of 0.2 pF, because the CSA output can fall by only about 0.5 V within 1.14 V, and 300 fC on 0.61 pF is 0.49 V. The dissertation's amplifier ends at the CSA, while the specification asks for a shaped pulse, so the CR-RC stage follows.
+Values are at tt, from the model's rppd and cmim formulas as run M1 uses them. The reference for the charge amplifier is the charge-sensitive preamplifier of the dissertation TFT-Based Active Pixel Sensors for Large Area Thermal Neutron Detection (3.2 Charge Sensitive Preamplifier). There a JFET-input amplifier built from discrete parts collects the charge on 0.2 pF and resets through the gate junction of a forward-biased JFET. Here the input is the NMOS pair of a folded cascode, because a common-source input would hold IN at one gate-source voltage and leave the output no room to fall (review case C1). The reset is an rppd resistor, so no forward-biased or ideal element is needed, and the leakage current flows in it. Cf is 0.61 pF instead of 0.2 pF, because the CSA output can fall by only about 0.5 V within 1.14 V, and 300 fC on 0.61 pF is 0.49 V. The dissertation's amplifier ends at the CSA, while the specification asks for a shaped pulse, so the CR-RC stage follows.
 
 DC levels
 ~~~~~~~~~
 
-IN sits at VREF, so the CSA output rests at VREF less the leakage drop across Rf and falls by Q/Cf. The shaper's DC path runs from ``csa`` through Rpz and Rd to ``sg`` and on through R2 to OUT, so OUT rests at VG (1 + k) minus k times the CSA output, where k = R2 / (Rpz + Rd) = 0.25. With VG at one third of VDD, OUT rests at 0.25 to 0.30 V and rises to about 0.75 V at 300 fC, which leaves the output stage's PMOS load more than 0.2 V at slow. The leakage raises OUT by k times its drop in Rf (about 32 mV at 100 nA). The shaper's input pair is PMOS because its gates sit at VG, near 0.4 V.
+IN sits at VREF, so the CSA output rests at VREF less the leakage drop across Rf and falls by Q/Cf. The shaper's DC path runs from ``csa`` through Rpz and Rd to ``sg`` and on through R2 to OUT, so OUT rests at VG (1 + k) minus k times the CSA output, where k = R2 / (Rpz + Rd) = 0.25. With VG at one third of VDD, OUT rests at 0.25 to 0.30 V and rises to about 0.75 V at 300 fC (run F2), which leaves the output stage's PMOS load more than 0.2 V at slow. The leakage raises OUT by k times its drop in Rf (about 32 mV at 100 nA). The shaper's input pair is PMOS because its gates sit at VG, near 0.4 V.
 
-In the flat deck the CSA rests 22 mV below the divider's VREF at tt (0.911 against 0.933 V). The difference is the gate current of decap_r through the 0.5 MOhm filter, about 40 nA at tt and 170 nA at fast_hot by the kit's model, which lowers VREF by 20 mV at tt and 68 mV at fast_hot. The model carries it, and its shot noise is most of decap_r's share of the ENC.
+In the flat deck the CSA rests 22 mV below the divider's VREF at tt (0.911 against 0.933 V, run F2). The difference is the gate current of decap_r through the 0.5 MOhm filter, about 40 nA at tt and 170 nA at fast_hot by the kit's model, which lowers VREF by 20 mV at tt and 68 mV at fast_hot. The model carries it, and its shot noise is most of decap_r's share of the ENC.
 
 Runs
 ----
@@ -365,7 +365,7 @@ Two large-signal effects set the compensation during exploration. With Cc of 2 p
 Peaking time
 ~~~~~~~~~~~~
 
-The two time constants (Rd parallel Rpz) C1 and R2 C2 are both 82 ns at tt, and the amplifiers add about 16 ns, so the peak comes 98.3 ns after the start of the charge. rppd and cmim move together over the locked corners (R C is 0.80 of nominal at fast and 1.22 at slow), and the amplifiers' delay moves in the same direction, so the peaking time spans 79.3 ns at fast to 119.8 ns at slow, a ratio of 1.51 against the 1.50 that 80 to 120 ns allows. The row therefore misses by 0.7 ns at fast in attempt 1. Centring between the corners would leave both ends about 0.3 % short.
+The two time constants (Rd parallel Rpz) C1 and R2 C2 are both 82 ns at tt (run M1), and the amplifiers add about 16 ns, so the peak comes 98.3 ns (run F2) after the start of the charge. rppd and cmim move together over the locked corners (R C is 0.80 of nominal at fast and 1.22 at slow), and the amplifiers' delay moves in the same direction, so the peaking time spans 79.3 ns at fast to 119.8 ns at slow, a ratio of 1.51 against the 1.50 that 80 to 120 ns allows. The row therefore misses by 0.7 ns at fast in attempt 1. Centring between the corners would leave both ends about 0.3 % short.
 
 The plan's remedy is a shaping capacitor made partly or wholly of MOS gate capacitance, which moves against cmim. It was not used because no tie keeps a MOS gate in strong inversion over the shaper's swing. OUT runs from about 0.25 V to 0.8 V while ``sg`` stays near 0.4 V, so a gate capacitor between them sees at most about 0.4 V, below the threshold at the cold corners (0.45 to 0.55 V for the long devices in the device tables). An anti-series pair with its common gate at VDD sees 1.14 V less OUT at slow, which falls to 0.35 V at the top of the swing, and one with its common gate at ground sees OUT itself, which is below the threshold at rest. In both cases the capacitance would change by tens of percent within a pulse, against the 1 % of the range row. A time constant whose capacitor sits at a node that does not swing (the virtual ground, or the first-stage output of the shaper amplifier) is a further option that attempt 1 does not use.
 
@@ -377,7 +377,7 @@ The CSA's own decay is shorter than Rf Cf (730 against 787 ns at tt), because Rf
 Choice of Rf
 ~~~~~~~~~~~~
 
-Rf sets the leakage drop, the CSA's decay and the parallel noise 4kT/Rf. At 1.30 MOhm the leakage of 100 nA moves the CSA output by 0.13 V (0.14 V at slow), and 300 fC on 0.61 pF takes it down to 0.29 V at slow, so the CSA output stage keeps its headroom with the leakage that the specification allows. Its noise term is 215 e- at tt and 243 e- at slow. At 1 MOhm the term would be about 14 % higher and the drop 0.1 V. Doubling Rf would cut the term by 29 % but move the CSA output by 0.26 V at 100 nA, past its swing. Rf is 26 rppd units of 0.5 by 98 um in series (1274 um2 of body) and its array is small next to C1 and C2, so area did not decide it.
+Rf sets the leakage drop, the CSA's decay and the parallel noise 4kT/Rf. At 1.30 MOhm the leakage of 100 nA moves the CSA output by 0.13 V (0.14 V at slow), and 300 fC on 0.61 pF takes it down to 0.29 V at slow, so the CSA output stage keeps its headroom with the leakage that the specification allows. Its noise term is 215 e- at tt and 243 e- at slow (run F2). Since the term goes as one over the square root of Rf, at 1 MOhm it would be about 14 % higher and the drop 0.1 V, and doubling Rf would cut it by 29 % but the drop would be 0.26 V at 100 nA, past the CSA's swing. Rf is 26 rppd units of 0.5 by 98 um in series (1274 um2 of body) and its array is small next to C1 and C2, so area did not decide it.
 
 Rows short at transistor level
 ------------------------------
