@@ -49,6 +49,7 @@ design: $(STAMP)
 
 design-check: $(STAMP)
 	$(PYTHON) -m huiprimitives.design.check
+	$(PYTHON) -m huiprimitives.design.sensitivity
 	$(PYTHON) -m huiprimitives.design.csa_check --jobs 4
 
 # csa_shaper is sized but not drawn yet, so its run ends SIGNOFF OPEN on signoff/pending

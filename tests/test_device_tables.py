@@ -228,5 +228,6 @@ def test_unit_lengths_are_swept_at_the_unit_width():
     text, _ = device_tables.deck(BY_NAME["tt"], 0.3)
     lines = [line.split() for line in text.splitlines() if line.startswith(("xn", "xp"))]
     assert {(line[5], line[7], line[6]) for line in lines} == {
-        ("sg13_lv_nmos", "l=0.13u", "w=10u"), ("sg13_lv_nmos", "l=1u", "w=4u"), ("sg13_lv_pmos", "l=0.3u", "w=10u"),
+        ("sg13_lv_nmos", "l=0.13u", "w=10u"), ("sg13_lv_nmos", "l=1u", "w=4u"), ("sg13_lv_nmos", "l=2u", "w=8u"),
+        ("sg13_lv_pmos", "l=0.3u", "w=10u"),
     }

@@ -250,6 +250,20 @@ def test_kick_against_the_edge_is_no_overshoot(tmp_path, monkeypatch, capsys):
     assert (figures["overshoot_step_ua"], figures["overshoot_edge"]) == (20, -1)
 
 
+def test_late_recovery_of_the_last_return_is_measured(tmp_path, monkeypatch, capsys):
+    # a bump of 5 % of the 90 uA return, 27 ns after its edge and gone by 40 ns, as an overloaded
+    # amplifier recovers at the slow corners; the last plateau outlasts it
+    time, level, output = edges_wave({})
+    points, _ = step.steps()
+    edge = points[-2][0] - step.RISE_S
+    output += 0.05 * GAIN * 90e-6 * np.exp(-(((time - edge - 27e-9) / 4e-9) ** 2))
+    write_columns(tmp_path / step.DATA, step.COLUMNS, (time, level, output))
+    code, figures, _, _ = post(step, tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert figures["overshoot_pct"] == pytest.approx(5, rel=1e-2)
+    assert (figures["overshoot_step_ua"], figures["overshoot_edge"]) == (90, -1)
+
+
 def test_unsettled_edge_fails(tmp_path, monkeypatch, capsys):
     time, level, output = edges_wave({})
     late = time > 100e-9

@@ -53,23 +53,23 @@ def test_grid(units, shape):
 def test_density_lookup_in_both_orders(weak, tmp_path, density):
     expected = 0.3 + math.log(density) / 25
     for table in (weak, reversed_table(tmp_path)):
-        assert sipm_tia.at_density(table, "tt", "bias_diode", density)["vgs_v"] == pytest.approx(expected, abs=1e-6)
+        assert sipm_tia.at_density(table, "tt", "load_a", density)["vgs_v"] == pytest.approx(expected, abs=1e-6)
 
 
 def test_density_below_the_table_follows_weak_inversion(weak):
-    row = sipm_tia.at_density(weak, "tt", "bias_diode", 0.25)
+    row = sipm_tia.at_density(weak, "tt", "load_a", 0.25)
     assert row["vgs_v"] == pytest.approx(0.3 + math.log(0.5) / 25 - math.log(2) / 24, abs=1e-6)
 
 
 @pytest.mark.parametrize("density", [50.01, 0.0, -1.0])
 def test_density_outside_fails(weak, density):
     with pytest.raises(SizingError):
-        sipm_tia.at_density(weak, "tt", "bias_diode", density)
+        sipm_tia.at_density(weak, "tt", "load_a", density)
 
 
 def test_missing_condition_fails(weak):
     with pytest.raises(SizingError, match="no device table rows"):
-        sipm_tia.at_density(weak, "slow", "bias_diode", 1.0)
+        sipm_tia.at_density(weak, "slow", "load_a", 1.0)
 
 
 @pytest.mark.parametrize("resistor", [1000.0, 2000.0, 4000.0])
@@ -87,11 +87,11 @@ def test_bias_current_without_root_fails(weak):
 def test_branch_currents_follow_the_unit_counts():
     found = sipm_tia.currents(1e-6)
     assert found["tail"] == pytest.approx(20e-6)
-    assert found["fold"] == pytest.approx(12e-6)
-    assert found["cascode"] == pytest.approx(2e-6)
+    assert found["fold"] == pytest.approx(12.5e-6)
+    assert found["cascode"] == pytest.approx(2.5e-6)
     assert found["gain"] == pytest.approx(10e-6)
     assert found["pull_up"] == pytest.approx(18e-6)
-    assert found["supply"] == pytest.approx(59e-6)
+    assert found["supply"] == pytest.approx(60e-6)
 
 
 @pytest.mark.parametrize("fold_units, passes", [(20, False), (21, True), (19, False)])
@@ -232,8 +232,8 @@ def square_law_table(tmp_path):
 def test_gate_voltage_follows_the_bend_between_rows(tmp_path):
     # a straight line in ln(density) between the rows at 4 and 9 uA/um gives 0.810 V at 6.25 uA/um
     table = square_law_table(tmp_path)
-    assert sipm_tia.at_density(table, "tt", "bias_diode", 6.25)["vgs_v"] == pytest.approx(0.8, abs=0.002)
-    assert sipm_tia.density_at(table, "tt", "bias_diode", 0.8, None) == pytest.approx(6.25, rel=0.01)
+    assert sipm_tia.at_density(table, "tt", "load_a", 6.25)["vgs_v"] == pytest.approx(0.8, abs=0.002)
+    assert sipm_tia.density_at(table, "tt", "load_a", 0.8, None) == pytest.approx(6.25, rel=0.01)
 
 
 @pytest.mark.parametrize("loop, departure", [(2000, 0.0), (94.29, -0.01), (1, -0.49975)])
@@ -263,3 +263,72 @@ def test_range_ends_where_the_loop_gain_is_near_one_hundred():
     assert 80 < predicted["range_loop_gain"] < 110
     assert predicted["range_driver_vds_v"] < predicted["range_driver_vdsat_v"]
     assert predicted["range_follower_vsd_v"] == pytest.approx(predicted["vq_v"] - predicted["range_v"], abs=1e-9)
+
+
+# mismatch of the bias chain
+
+KIT_LIB = CASES / "mismatch.lib"
+
+
+def test_kit_mismatch_is_read(tmp_path):
+    found = sipm_tia.kit_mismatch(KIT_LIB)
+    assert found == {"sg13_lv_nmos": (0.004, 0.006), "sg13_lv_pmos": (0.002, 0.003)}
+
+
+@pytest.mark.parametrize(
+    "change, message",
+    [(("sg13g2_lv_pmos_factuo_mm  = 0.003", ""), "no sg13g2_lv_pmos_factuo_mm"), (("= 0.004", "= 4m?"), "not a number")],
+)
+def test_garbled_kit_mismatch_fails(tmp_path, change, message):
+    path = tmp_path / "mismatch.lib"
+    path.write_text(KIT_LIB.read_text().replace(*change))
+    with pytest.raises(SizingError, match=message):
+        sipm_tia.kit_mismatch(path)
+
+
+def test_missing_kit_mismatch_fails(tmp_path):
+    with pytest.raises(SizingError, match="no mismatch parameters"):
+        sipm_tia.kit_mismatch(tmp_path / "none.lib")
+
+
+def test_offset_sigma_by_hand():
+    # one unit of 2 x 4 um by 2 um is 16 um2; 6 mV um of current factor at gm/Id of 10 is 0.6 mV
+    coefficients = {"sg13_lv_nmos": (0.004, 0.006), "sg13_lv_pmos": (0.002, 0.003)}
+    assert sipm_tia.offset_sigma("bias_diode", 10.0, coefficients) == pytest.approx(math.hypot(4e-3, 0.6e-3) / 4)
+    # the tail's 20 units give a device of 320 um2
+    assert sipm_tia.offset_sigma("tail", 10.0, coefficients) == pytest.approx(math.hypot(4e-3, 0.6e-3) / math.sqrt(320))
+
+
+def test_chain_coefficients_by_hand():
+    g = dict(zip(sipm_tia.CHAIN, (10.0, 11.0, 12.0, 13.0, 14.0, 15.0, 16.0, 17.0, 18.0, 19.0)))
+    chain = sipm_tia.chain_coefficients(g, -0.5)
+    bias = chain["bias"]
+    assert bias["bias_diode"] == pytest.approx(2.0)
+    assert bias["bias_wide"] == pytest.approx(-2.0)
+    assert bias["bias_pdiode"] == pytest.approx(2.0 * 13 / 10)
+    assert bias["bias_mirror"] == pytest.approx(-2.0 * 13 / 10)
+    assert bias["tail"] == bias["fold"] == bias["line_psink"] == 0.0
+
+    tail = chain["tail"]
+    assert tail["bias_pdiode"] == pytest.approx(2.6 + 14)
+    assert tail["line_nsource"] == pytest.approx(-14)
+    assert tail["line_ndiode"] == pytest.approx(16)
+    assert tail["tail"] == pytest.approx(-16)
+    assert tail["line_psink"] == tail["fold"] == 0.0
+
+    fold = chain["fold"]
+    assert fold["bias_diode"] == pytest.approx(2.0 + 17)
+    assert fold["bias_pdiode"] == pytest.approx(2.6 + 17 * 13 / 10)
+    assert fold["bias_mirror"] == pytest.approx(-2.6 - 17 * 13 / 10)
+    assert fold["line_psink"] == pytest.approx(-17)
+    assert fold["line_pdiode"] == pytest.approx(19)
+    assert fold["fold"] == pytest.approx(-19)
+    assert fold["tail"] == fold["line_ndiode"] == 0.0
+
+
+def test_bandwidth_spread_adds_its_shares():
+    table = device_tables.load(device_tables.TABLE)
+    spread = sipm_tia.bandwidth_spread(table, BY_NAME["slow"])
+    shares = [spread[f"{role}_mhz"] for role in sipm_tia.CHAIN]
+    assert spread["bw_sigma_mhz"] == pytest.approx(math.sqrt(sum(share**2 for share in shares)))
+    assert spread["s_fold_mhz"] > 0 > spread["s_tail_mhz"]

@@ -4,11 +4,14 @@ from .sizes import NMOS_UNIT, PMOS_UNIT, SIZES as TIA_SIZES, units
 # current density with half its current
 NARROW_PMOS_UNIT = dict(PMOS_UNIT, w=2.0)
 
-# the charge amplifier and shaper, attempt 1; the bias core, its start-up and the n and o
-# lines are those of sipm_tia, so every branch current is a whole multiple of its bias current
+# the charge amplifier and shaper, attempt 1; the bias core and its start-up are those of
+# sipm_tia before its nmos bias unit grew, so every branch current is a whole multiple of its
+# bias current
 SIZES = {
     # bias core and start-up
-    **{role: TIA_SIZES[role] for role in ("bias_diode", "bias_wide", "bias_mirror", "bias_pdiode", "start_pull", "start_sense", "start_kick")},
+    "bias_diode": units(NMOS_UNIT, 1),
+    "bias_wide": units(NMOS_UNIT, 8),
+    **{role: TIA_SIZES[role] for role in ("bias_mirror", "bias_pdiode", "start_pull", "start_sense", "start_kick")},
     # bias lines
     "line_nsource": units(PMOS_UNIT, 1),
     "line_ndiode": units(NMOS_UNIT, 1),

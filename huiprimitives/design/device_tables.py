@@ -16,12 +16,13 @@ RUNS = Path("/tmp/runs/device_tables")
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
-LENGTHS_UM = (0.13, 0.3, 1.0)
+LENGTHS_UM = (0.13, 0.3, 1.0, 2.0)
 WIDTH_UM = 10.0
 FINGERS = 2
 # the 1 um units are drawn with 2 um (nmos) and 4 um (pmos) fingers, whose threshold sits
-# about 12 mV above that of 5 um fingers, so their lengths are swept at the unit's own width
-UNIT_WIDTH_UM = {("sg13_lv_nmos", 1.0): 4.0, ("sg13_lv_pmos", 1.0): 8.0}
+# about 12 mV above that of 5 um fingers, so their lengths are swept at the unit's own width,
+# and so is the 2 um nmos unit of the bias chain, with 4 um fingers
+UNIT_WIDTH_UM = {("sg13_lv_nmos", 1.0): 4.0, ("sg13_lv_nmos", 2.0): 8.0, ("sg13_lv_pmos", 1.0): 8.0}
 GM_ID_PER_V = (3, 4, 5, 6, 7, 8, 10, 12, 15, 18, 20, 22, 24)
 
 # drain voltages of the sweeps, each corner adding its own vdd/2; the low ones hold the
@@ -33,11 +34,12 @@ TRIODE_DRAIN_V = (0.02, 0.05)
 SOURCE_V = (0.3, 0.6)
 
 # sweeps by device and length: drain voltages at vsb = 0, and source-bulk voltages.
-# Only the pair (nmos 0.13), the wide bias device on rb (nmos 1.0) and the cascodes
+# Only the pair (nmos 0.13), the wide bias devices on rb (nmos 2.0 in sipm_tia, 1.0 in csa_shaper) and the cascodes
 # (pmos 0.3) sit above their bulk, and only the driver (nmos 0.13) goes below 0.1 V.
 SWEEPS = {
     ("sg13_lv_nmos", 0.13): (TRIODE_DRAIN_V + DRAIN_V, (0.0, *SOURCE_V)),
     ("sg13_lv_nmos", 1.0): (DRAIN_V, (0.0, 0.3)),
+    ("sg13_lv_nmos", 2.0): (DRAIN_V, (0.0, 0.3)),
     ("sg13_lv_pmos", 0.13): (DRAIN_V, (0.0,)),
     ("sg13_lv_pmos", 0.3): (DRAIN_V, (0.0, *SOURCE_V)),
     ("sg13_lv_pmos", 1.0): (DRAIN_V, (0.0,)),

@@ -302,16 +302,14 @@ def mirrored(table, corner, role, vgs, vds, sizes=SIZES):
     return density_at(table, corner, role, vgs, vds, sizes) * width(sizes[role]) * 1e-6
 
 
-def bias_current(table, corner, resistor, sizes=SIZES):
-    """Current of the beta multiplier's wide branch: the diode's Vgs less the wide device's equals I R.
+def bias_excess(table, corner, resistor, sizes=SIZES):
+    """The beta multiplier's equation as a function of the wide branch's current: the diode's Vgs less the wide
+    device's Vgs less I R, which falls through zero at the bias current.
 
     The PMOS mirror feeds the diode at its own drain voltage, so the two branches differ by
     the mirror's output conductance.
     """
     vdd = BY_NAME[corner].vdd
-    spans = [(role, density_span(table, corner, role, sizes)) for role in ("bias_diode", "bias_wide")]
-    low = 1e-6
-    high = min(span[1] * width(sizes[role]) for role, span in spans) * 1e-6 / 1.0001
 
     def excess(current):
         source = diode_voltage(table, corner, "bias_pdiode", current, sizes)
@@ -325,6 +323,16 @@ def bias_current(table, corner, resistor, sizes=SIZES):
             # without sweeps of the source-bulk voltage the threshold rises by about gmb/gm times I R
             wide_vgs += device(table, corner, "bias_wide", current, sizes, drain).row["gmb_gm"] * current * resistor
         return gate - wide_vgs - current * resistor
+
+    return excess
+
+
+def bias_current(table, corner, resistor, sizes=SIZES):
+    """Current of the beta multiplier's wide branch, the root of bias_excess."""
+    spans = [(role, density_span(table, corner, role, sizes)) for role in ("bias_diode", "bias_wide")]
+    low = 1e-6
+    high = min(span[1] * width(sizes[role]) for role, span in spans) * 1e-6 / 1.0001
+    excess = bias_excess(table, corner, resistor, sizes)
 
     if low >= high or excess(low) <= 0 or excess(high) >= 0:
         raise SizingError(f"the bias equation has no root between {low * 1e6:.3g} and {high * 1e6:.3g} uA at {corner}")
@@ -887,6 +895,170 @@ def predict(table, corner, sizes=SIZES):
     }
 
 
+# mismatch of the bias chain: the kit's Pelgrom coefficients of threshold (V um) and current
+# factor (um) for the lv devices, and the roles of the chain from the beta multiplier to the
+# tail and the fold sources
+MISMATCH_LIB = "libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+MISMATCH_CORNER = "slow"
+CHAIN = ("bias_diode", "bias_wide", "bias_pdiode", "bias_mirror", "line_nsource", "line_ndiode", "tail", "line_psink", "line_pdiode", "fold")
+# relative change of the perturbed sizes that give the bandwidth's sensitivities
+NUDGE = 0.02
+
+
+def kit_mismatch(path=None):
+    """{device: (threshold coefficient in V um, current-factor coefficient in um)} from the kit's mismatch parameters."""
+    if path is None:
+        from ..kit import pdk_root
+
+        path = pdk_root() / MISMATCH_LIB
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: no mismatch parameters ({error})") from None
+    values = {}
+    for line in text.splitlines():
+        parts = line.replace("=", " ").split()
+        if len(parts) == 3 and parts[0] == ".param":
+            values[parts[1]] = parts[2]
+
+    def number(name):
+        if name not in values:
+            raise SizingError(f"{path}: no {name}")
+        try:
+            return float(values[name])
+        except ValueError:
+            raise SizingError(f"{path}: {name} = {values[name]} is not a number") from None
+
+    return {f"sg13_lv_{kind}": (number(f"sg13g2_lv_{kind}_delvto_mm"), number(f"sg13g2_lv_{kind}_factuo_mm")) for kind in ("nmos", "pmos")}
+
+
+def offset_sigma(role, gm_id, coefficients, sizes=SIZES):
+    """Standard deviation in V of the gate offset that stands for the threshold and current-factor mismatch of a
+    role's whole device, all its units together, at gm/Id gm_id (1/V)."""
+    size = sizes[role]
+    area = width(size) * size["l"]
+    threshold, factor = coefficients[DEVICE[role]]
+    return math.hypot(threshold, factor / gm_id) / math.sqrt(area)
+
+
+def chain_coefficients(g, excess_slope):
+    """d ln I / d v of the bias current, the tail and the fold sources for a gate offset v of each role of CHAIN.
+
+    g holds gm/Id (1/V) of each role; excess_slope is I0 times the slope of the beta multiplier's
+    equation at its root (V). An offset raises the role's gate voltage at a given current.
+    """
+    bias = {role: 0.0 for role in CHAIN}
+    # the diode's gate moves by its own offset and by the pmos mirror's ratio error over its gm/Id
+    for role, share in (("bias_diode", 1.0), ("bias_wide", -1.0), ("bias_pdiode", g["bias_mirror"] / g["bias_diode"]), ("bias_mirror", -g["bias_mirror"] / g["bias_diode"])):
+        bias[role] = -share / excess_slope
+    tail = dict(bias)
+    tail["bias_pdiode"] += g["line_nsource"]
+    tail["line_nsource"] -= g["line_nsource"]
+    tail["line_ndiode"] += g["tail"]
+    tail["tail"] -= g["tail"]
+    fold = dict(bias)
+    fold["bias_pdiode"] += g["line_psink"] * g["bias_mirror"] / g["bias_diode"]
+    fold["bias_mirror"] -= g["line_psink"] * g["bias_mirror"] / g["bias_diode"]
+    fold["bias_diode"] += g["line_psink"]
+    fold["line_psink"] -= g["line_psink"]
+    fold["line_pdiode"] += g["fold"]
+    fold["fold"] -= g["fold"]
+    return {"bias": bias, "tail": tail, "fold": fold}
+
+
+def nudged(sizes, role, key, share):
+    changed = {name: dict(size) for name, size in sizes.items()}
+    changed[role][key] = changed[role][key] * (1 + share)
+    return changed
+
+
+def small_bandwidth(table, corner, sizes=SIZES):
+    """Bias current (A) and predicted -3 dB bandwidth (Hz) of the amplifier at rest."""
+    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
+    capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
+    point, node = operating_point(table, corner, resistor, sizes)
+    values, elements, _ = loop_elements(table, corner, point, node, resistor, capacitor, point["pull_up"], sizes)
+    return point, tia_result(folded_network(values, elements), values).bandwidth
+
+
+def bandwidth_spread(table, corner, sizes=SIZES, coefficients=None):
+    """First-order spread of the bandwidth from the mismatch of the bias chain at one corner.
+
+    The bandwidth's sensitivities to the bias current (all branches with it), to the tail alone
+    and to the fold sources alone come from the model run on nudged sizes: Rb longer, the tail's
+    line source wider, the fold line's sink wider. Each role of CHAIN adds its gate offset times
+    its effect on the three currents; the roles are independent, so the squares add.
+    """
+    coefficients = kit_mismatch() if coefficients is None else coefficients
+    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
+    point, bandwidth = small_bandwidth(table, corner, sizes)
+    node = operating_point(table, corner, resistor, sizes)[1]
+    vdd, name = corner.vdd, corner.name
+
+    def at(role, current, vds, vsb=None):
+        return device(table, name, role, current, sizes, vds, vsb)
+
+    bias = point["bias"]
+    devices = {
+        "bias_diode": at("bias_diode", point["bias_diode"], node["nb"]),
+        "bias_wide": at("bias_wide", bias, vdd - node["pb"] - bias * resistor["rb"], bias * resistor["rb"]),
+        "bias_pdiode": at("bias_pdiode", bias, node["pb"]),
+        "bias_mirror": at("bias_mirror", point["bias_diode"], vdd - node["nb"]),
+        "line_nsource": at("line_nsource", point["line"], vdd - node["nd"]),
+        "line_ndiode": at("line_ndiode", point["line"], node["nd"]),
+        "tail": at("tail", point["tail"], node["tail"]),
+        "line_psink": at("line_psink", point["pline"], vdd - node["pd"]),
+        "line_pdiode": at("line_pdiode", point["pline"], node["pd"]),
+        "fold": at("fold_b", point["fold"], vdd - node["fb"]),
+    }
+    g = {role: found.row["gm_id_per_v"] for role, found in devices.items()}
+    # the two fold sources move the cascodes' mean current as one device of both sides' area
+    both = dict(sizes["fold_b"], units=sizes["fold_a"]["units"] + sizes["fold_b"]["units"])
+    sigma = {role: offset_sigma(role, g[role], coefficients, sizes) for role in CHAIN if role != "fold"}
+    sigma["fold"] = offset_sigma("fold_b", g["fold"], coefficients, {"fold_b": both})
+
+    excess = bias_excess(table, name, resistor["rb"], sizes)
+    step = bias * 1e-3
+    excess_slope = bias * (excess(bias + step) - excess(bias - step)) / (2 * step)
+    if not excess_slope < 0:
+        raise SizingError(f"the bias equation does not fall through its root at {name}")
+    chain = chain_coefficients(g, excess_slope)
+
+    def sensitivity(role, key):
+        changed = nudged(sizes, role, key, NUDGE)
+        moved, nudged_bandwidth = small_bandwidth(table, corner, changed)
+        return moved, nudged_bandwidth - bandwidth
+
+    moved, change = sensitivity("rb", "l")
+    s_bias = change / math.log(moved["bias"] / bias)
+    moved, change = sensitivity("line_nsource", "units")
+    s_tail = (change - s_bias * math.log(moved["bias"] / bias)) / math.log(moved["tail"] / point["tail"])
+    moved, change = sensitivity("line_psink", "units")
+    s_fold = (change - s_bias * math.log(moved["bias"] / bias)) / math.log(moved["fold"] / point["fold"])
+
+    shares = {}
+    for role in CHAIN:
+        a0, at_, af = chain["bias"][role], chain["tail"][role], chain["fold"][role]
+        shares[role] = (s_bias * a0 + s_tail * (at_ - a0) + s_fold * (af - a0)) * sigma[role]
+
+    def relative(key):
+        return 100 * math.sqrt(sum((chain[key][role] * sigma[role]) ** 2 for role in CHAIN))
+
+    cascode = 100 * math.sqrt(sum(((point["fold"] * chain["fold"][role] - point["pair"] * chain["tail"][role]) * sigma[role]) ** 2 for role in CHAIN)) / point["cascode"]
+    return {
+        "bw_mhz": bandwidth / 1e6,
+        "bw_sigma_mhz": math.sqrt(sum(share**2 for share in shares.values())) / 1e6,
+        "bias_sigma_pct": relative("bias"),
+        "tail_sigma_pct": relative("tail"),
+        "fold_sigma_pct": relative("fold"),
+        "cascode_sigma_pct": cascode,
+        "s_bias_mhz": s_bias / 1e6,
+        "s_tail_mhz": s_tail / 1e6,
+        "s_fold_mhz": s_fold / 1e6,
+        **{f"{role}_mhz": share / 1e6 for role, share in shares.items()},
+    }
+
+
 def grid(units):
     """Rows and columns of the squarest grid that holds exactly this many units."""
     rows = max(count for count in range(1, math.isqrt(units) + 1) if units % count == 0)
@@ -994,6 +1166,7 @@ def build(table_path=device_tables.TABLE, sizes=SIZES):
     tables |= {f"prediction.{name}": figures for name, figures in predictions.items()}
     tables["area"] = areas(sizes)
     tables |= {f"margin.{name}": row for name, row in margins(predictions, spec_rows()).items()}
+    tables[f"mismatch.{MISMATCH_CORNER}"] = bandwidth_spread(table, BY_NAME[MISMATCH_CORNER], sizes)
     return tables
 
 
@@ -1009,7 +1182,7 @@ def main(argv=None):
         return 1
     options.output.parent.mkdir(parents=True, exist_ok=True)
     options.output.write_text(dumps(tables, [f"generated by {COMMAND} from huiprimitives/design/sizes.py and {device_tables.TABLE.name}; do not edit"]))
-    for name, figures in ((key, value) for key, value in tables.items() if key.startswith(("prediction.", "margin."))):
+    for name, figures in ((key, value) for key, value in tables.items() if key.startswith(("prediction.", "margin.", "mismatch."))):
         print(name.split(".", 1)[1], " ".join(f"{key} {value:.4g}" if isinstance(value, float) else f"{key} {value}" for key, value in figures.items()))
     return 0
 

@@ -14,6 +14,9 @@ SIZES_UA = (2, 5, 10, 20, 40, 60, 90)
 START_S = 5e-9
 RISE_S = 1e-9
 HOLD_S = 30e-9
+# the largest step drives the amplifier past its linear range at the slow corners, and the
+# return from it takes about 35 ns there, so the last plateau is held longer
+LAST_HOLD_S = 60e-9
 MAX_STEP_S = 0.2e-9
 
 # a plateau counts as settled when its output moves less than this share of the edge's
@@ -98,7 +101,7 @@ def steps():
         for level in (size, 0):
             time += RISE_S
             points.append((time, level))
-            time += HOLD_S
+            time += LAST_HOLD_S if (size, level) == (SIZES_UA[-1], 0) else HOLD_S
             points.append((time, level))
     return points, time
 

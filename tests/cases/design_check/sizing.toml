@@ -1,14 +1,14 @@
 # test sizing file: the sizes of candidate B with made-up predictions at tt
 
 [sizes.bias_diode]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
 [sizes.bias_wide]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 8
 
@@ -49,14 +49,14 @@ fingers = 2
 units = 2
 
 [sizes.line_ndiode]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
 [sizes.line_psink]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
@@ -67,8 +67,8 @@ fingers = 2
 units = 2
 
 [sizes.line_osink]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
@@ -79,8 +79,8 @@ fingers = 2
 units = 2
 
 [sizes.casc_sink]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
@@ -109,8 +109,8 @@ fingers = 1
 units = 1
 
 [sizes.ref_sink]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 1
 
@@ -127,8 +127,8 @@ fingers = 2
 units = 4
 
 [sizes.tail]
-w = 2
-l = 1
+w = 4
+l = 2
 fingers = 2
 units = 20
 
@@ -148,13 +148,13 @@ units = 12
 w = 4
 l = 1
 fingers = 2
-units = 24
+units = 25
 
 [sizes.fold_b]
 w = 4
 l = 1
 fingers = 2
-units = 24
+units = 25
 
 [sizes.casc_a]
 w = 5
@@ -221,7 +221,7 @@ units = 1
 
 [sizes.rz]
 w = 1
-l = 10.0
+l = 10
 units = 1
 
 [sizes.cc]

@@ -11,7 +11,7 @@ make        # builds the virtual environment, every view from source, runs the o
 make test   # runs the unit tests
 ```
 
-`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, fails when the library list of `signoff/sipm_tia.toml` differs from the primitive cells that `sipm_tia` places, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the amplifier's input pair and its mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml` and `signoff run signoff/csa_shaper.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizings (`design/sipm_tia.toml`, `design/csa_shaper.toml`), `make design-check` runs the transistor-level checks of both sized blocks at every corner and crossing (about 7 and 10 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
+`make` creates `.venv` on first use with pinned hdl21 7.0.0, ihp-hdl21 7.0.0, klayout, psutil, numpy and pytest, writes the netlists to `build/netlist/` and the layouts to `build/gds/`, fails when the library list of `signoff/sipm_tia.toml` differs from the primitive cells that `sipm_tia` places, runs the project's own layout checks (`make check-layout`) and the wiring-symmetry check of the amplifier's input pair and its mirror cells on their extraction (`make check-symmetry`), and then runs `signoff run signoff/sipm_tia.toml` and `signoff run signoff/csa_shaper.toml`, failing when any of them fails. `make views` builds the views alone, `make design` regenerates the device tables and the sizings (`design/sipm_tia.toml`, `design/csa_shaper.toml`), `make design-check` runs the transistor-level checks of both sized blocks at every corner and crossing and the mismatch sensitivity of `sipm_tia`'s bandwidth at the slow corner (about 5, 10 and 6 minutes, not part of `make`), `make update-views` copies freshly built netlists over the committed ones in `views/netlist/`, which the sign-off compares with the built ones, and `make picture` renders `build/picture/sipm_tia.png` from the built GDS. GDS files are never committed.
 
 Tools needed on the machine:
 
@@ -35,8 +35,8 @@ The packages named in the specification were all served from PyPI at the pinned 
 | `huiprimitives/blocks/` | blocks assembled from primitive cells: the schematic (`sipm_tia.py`) and the layout (`sipm_tia_layout.py`) of sipm_tia |
 | `huiprimitives/measure/` | measurements on simulation and extraction output: pair symmetry, the linear range, the worst overshoot, the loop gain and the ringing after a SiPM charge of the benches, and the charge gain, peaking time, baseline residual, charge range and ENC of a charge pulse |
 | `benches/sipm_tia/` | the ngspice testbenches of the specification's rows, run by the sign-off |
-| `huiprimitives/design/` | the sizing studies of sipm_tia and csa_shaper: corners, device tables, loop model, sizing models and the transistor-level checks of their flat decks |
-| `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results), each naming its generator in its first line |
+| `huiprimitives/design/` | the sizing studies of sipm_tia and csa_shaper: corners, device tables, loop model, sizing models, the transistor-level checks of their flat decks and the mismatch sensitivity of sipm_tia's bandwidth |
+| `design/` | generated outputs of the sizing study (device tables, sizes and predictions, flat deck, check results, mismatch sensitivity), each naming its generator in its first line |
 | `views/netlist/` | generated netlists, committed with their generator named in the first line |
 | `rules/` | the own layout checks: the guard ring deck `primitives.drc`, the guard ring and dummy check, LU.b and wide-metal spacing (`python -m rules.check_layout`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list, and the crossings configuration that `signoff sim` runs outside CI |
