@@ -28,7 +28,7 @@ Structure
      - VREF is 14/18 of VDD from an rppd divider, filtered by 0.5 MOhm and a 5.3 pF NMOS gate capacitor. VG is one third of VDD from a second divider with a 16 pF PMOS gate capacitor.
      - rdiv, rflt_r, decap_r, rg, decap_g
    * - bias
-     - The beta multiplier of ``sipm_tia`` on rb with its start-up path, and four gate lines (n, p, cascode and o). Every branch current is a whole multiple of the bias current.
+     - The beta multiplier of ``sipm_tia`` on rb with its start-up path, at the NMOS unit of 2 x 2.0 / 1.0 um that ``sipm_tia`` used before its bias chain grew to 2 x 4.0 / 2.0 um, and four gate lines (n, p, cascode and o). Every branch current is a whole multiple of the bias current.
      - bias, start, line, casc_sink, casc_diode, decap_p, decap_c, decap_o, rflt_o
 
 Values are at tt, from the model's rppd and cmim formulas as run M1 uses them. The reference for the charge amplifier is the charge-sensitive preamplifier of the dissertation TFT-Based Active Pixel Sensors for Large Area Thermal Neutron Detection (3.2 Charge Sensitive Preamplifier). There a JFET-input amplifier built from discrete parts collects the charge on 0.2 pF and resets through the gate junction of a forward-biased JFET. Here the input is the NMOS pair of a folded cascode, because a common-source input would hold IN at one gate-source voltage and leave the output no room to fall (review case C1). The reset is an rppd resistor, so no forward-biased or ideal element is needed, and the leakage current flows in it. Cf is 0.61 pF instead of 0.2 pF, because the CSA output can fall by only about 0.5 V within 1.14 V, and 300 fC on 0.61 pF is 0.49 V. The dissertation's amplifier ends at the CSA, while the specification asks for a shaped pulse, so the CR-RC stage follows.

@@ -154,7 +154,7 @@ The couplings between the two sides have no mirror image and are reported only: 
 
 The symmetry is that of the cell alone. The channel wiring that joins the pair to IN, VREF and the fold nodes in ``sipm_tia_core`` is not compared side against side.
 
-For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. In run L1 the fold sources ``sipm_tia_line_fold`` couple to their gate line with 6.744 fF (out1, fold_a) and 9.249 fF (out2, fold_b), and to each other with 37.36 fF. The mirror load ``sipm_tia_loads`` couples its output to the gate with 0.463 fF, the driver 0.615 fF and the follower 5.272 fF.
+For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. In run E6 the fold sources ``sipm_tia_line_fold`` couple to their gate line with 7.025 fF (out1, fold_a) and 9.629 fF (out2, fold_b), and to each other with 38.86 fF (25 units a side, against 6.744, 9.249 and 37.36 fF with 24 units in run L1). The mirror load ``sipm_tia_loads`` couples its output to the gate with 0.463 fF, the driver 0.615 fF and the follower 5.272 fF.
 
 MOS layout conventions
 ----------------------
@@ -279,7 +279,7 @@ The lower left corner of the lower left MIM is at the origin. MIM edges are 1.95
 Library cells
 -------------
 
-The library holds the 25 primitive cells that ``sipm_tia`` places, each built alone by ``make views`` from the call that the block makes. The sign-off judges each in DRC, LVS and extraction. The areas are those that ``signoff run signoff/sipm_tia.toml`` reports for the library of commit cd23c86 (run L1, ``make`` on that commit, SIGNOFF PASS). Unit sizes are fingers × finger width / length.
+The library holds the 25 primitive cells that ``sipm_tia`` places, each built alone by ``make views`` from the call that the block makes. The sign-off judges each in DRC, LVS and extraction. The areas are those that ``signoff run signoff/sipm_tia.toml`` reports for the library of commit 1b558e3 (run E6, ``make`` on that commit, SIGNOFF PASS). Unit sizes are fingers × finger width / length.
 
 .. list-table::
    :header-rows: 1
@@ -292,13 +292,13 @@ The library holds the 25 primitive cells that ``sipm_tia`` places, each built al
    * - ``sipm_tia_bias_n``
      - bias_n
      - mirror, NMOS
-     - 1 : 1 : 1 : 1, units of 2 × 2.0 / 1.0 um
-     - 97.0
+     - 1 : 1 : 1 : 1, units of 2 × 4.0 / 2.0 um
+     - 218.4
    * - ``sipm_tia_bias_wide``
      - bias_wide
      - mirror row form, NMOS
-     - 8 units of 2 × 2.0 / 1.0 um
-     - 157.2
+     - 8 units of 2 × 4.0 / 2.0 um
+     - 357.5
    * - ``sipm_tia_bias_p``
      - bias_p
      - mirror, PMOS
@@ -327,13 +327,13 @@ The library holds the 25 primitive cells that ``sipm_tia`` places, each built al
    * - ``sipm_tia_line_n``
      - line_n
      - mirror, NMOS
-     - 1 : 20 : 1, units of 2 × 2.0 / 1.0 um
-     - 367.8
+     - 1 : 20 : 1, units of 2 × 4.0 / 2.0 um
+     - 844.5
    * - ``sipm_tia_line_fold``
      - line_fold
      - mirror, PMOS
-     - 2 : 24 : 24, units of 2 × 4.0 / 1.0 um
-     - 1182.6
+     - 2 : 25 : 25, units of 2 × 4.0 / 1.0 um
+     - 1227.6
    * - ``sipm_tia_line_out``
      - line_out
      - mirror, PMOS

@@ -973,12 +973,12 @@ def nudged(sizes, role, key, share):
 
 
 def small_bandwidth(table, corner, sizes=SIZES):
-    """Bias current (A) and predicted -3 dB bandwidth (Hz) of the amplifier at rest."""
+    """Branch currents (A), node voltages (V) and predicted -3 dB bandwidth (Hz) of the amplifier at rest."""
     resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
     capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
     point, node = operating_point(table, corner, resistor, sizes)
     values, elements, _ = loop_elements(table, corner, point, node, resistor, capacitor, point["pull_up"], sizes)
-    return point, tia_result(folded_network(values, elements), values).bandwidth
+    return point, node, tia_result(folded_network(values, elements), values).bandwidth
 
 
 def bandwidth_spread(table, corner, sizes=SIZES, coefficients=None):
@@ -991,8 +991,7 @@ def bandwidth_spread(table, corner, sizes=SIZES, coefficients=None):
     """
     coefficients = kit_mismatch() if coefficients is None else coefficients
     resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
-    point, bandwidth = small_bandwidth(table, corner, sizes)
-    node = operating_point(table, corner, resistor, sizes)[1]
+    point, node, bandwidth = small_bandwidth(table, corner, sizes)
     vdd, name = corner.vdd, corner.name
 
     def at(role, current, vds, vsb=None):
@@ -1026,7 +1025,7 @@ def bandwidth_spread(table, corner, sizes=SIZES, coefficients=None):
 
     def sensitivity(role, key):
         changed = nudged(sizes, role, key, NUDGE)
-        moved, nudged_bandwidth = small_bandwidth(table, corner, changed)
+        moved, _, nudged_bandwidth = small_bandwidth(table, corner, changed)
         return moved, nudged_bandwidth - bandwidth
 
     moved, change = sensitivity("rb", "l")
