@@ -48,25 +48,20 @@ class SensitivityError(RuntimeError):
     pass
 
 
-def group_of(role):
-    for group, roles in GROUPS.items():
-        if role in roles:
-            return group
-    raise SensitivityError(f"role {role} is in no group")
-
-
 def masked(circuit, group):
     """The flat subcircuits with mm_ok=0 on every kit device outside group; group ALL leaves the circuit as it is."""
     if group != ALL and group not in GROUPS:
         raise SensitivityError(f"unknown group {group}")
     roles = set(ROLES) | set(PASSIVES) | set(FEEDBACK)
+    ungrouped = roles - {role for members in GROUPS.values() for role in members}
+    if ungrouped:
+        raise SensitivityError(f"role {', '.join(sorted(ungrouped))} is in no group")
     lines, seen = [], set()
     for line in circuit.splitlines():
         match = INSTANCE.match(line)
         if match and match["role"] in roles:
             role = match["role"]
             seen.add(role)
-            group_of(role)
             if group != ALL and role not in GROUPS[group]:
                 line += " mm_ok=0"
         elif line.startswith("x") and not line.startswith(("xcore ", "xfeedback ")):

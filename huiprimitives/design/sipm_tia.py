@@ -824,11 +824,17 @@ def linear_range(table, corner, point, node, resistor, capacitor, sizes=SIZES):
     return high, found
 
 
+def passive_values(sizes, corner):
+    """Ohms of every rppd role and farads of every cap_cmim role at a corner."""
+    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
+    capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
+    return resistor, capacitor
+
+
 def predict(table, corner, sizes=SIZES):
     """Predicted figures of the amplifier at one corner."""
     name = corner.name
-    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
-    capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
+    resistor, capacitor = passive_values(sizes, corner)
     point, node = operating_point(table, corner, resistor, sizes)
     vq = node["vq"]
 
@@ -974,8 +980,7 @@ def nudged(sizes, role, key, share):
 
 def small_bandwidth(table, corner, sizes=SIZES):
     """Branch currents (A), node voltages (V) and predicted -3 dB bandwidth (Hz) of the amplifier at rest."""
-    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
-    capacitor = {role: cmim_farads(sizes[role], corner) for role in ("cc", "cf")}
+    resistor, capacitor = passive_values(sizes, corner)
     point, node = operating_point(table, corner, resistor, sizes)
     values, elements, _ = loop_elements(table, corner, point, node, resistor, capacitor, point["pull_up"], sizes)
     return point, node, tia_result(folded_network(values, elements), values).bandwidth
@@ -990,7 +995,7 @@ def bandwidth_spread(table, corner, sizes=SIZES, coefficients=None):
     its effect on the three currents; the roles are independent, so the squares add.
     """
     coefficients = kit_mismatch() if coefficients is None else coefficients
-    resistor = {role: rppd_ohms(sizes[role], corner) for role in ("rb", "rref", "rflt", "rz", "rf")}
+    resistor, _ = passive_values(sizes, corner)
     point, node, bandwidth = small_bandwidth(table, corner, sizes)
     vdd, name = corner.vdd, corner.name
 
