@@ -51,11 +51,11 @@ SIZES = {
     # gain stage and follower
     "driver": dict(w=3.25, l=0.13, fingers=2, units=7),
     "gain_load": units(PMOS_UNIT, 20),
-    "follower": dict(w=5.0, l=0.13, fingers=2, units=48),
+    "follower": dict(w=5.0, l=0.13, fingers=2, units=64),
     "pull_up": units(PMOS_UNIT, 36),
     # rppd and cap_cmim
     "rb": dict(w=1.0, l=18.5, units=1),
-    "rref": dict(w=1.0, l=14.3, units=1),
+    "rref": dict(w=1.0, l=11.5, units=1),
     "rflt": dict(w=0.5, l=50.0, units=1),
     "rz": dict(w=1.0, l=10.0, units=1),
     "cc": dict(w=13.5, l=13.5, units=16),

@@ -196,7 +196,7 @@ units = 20
 w = 5
 l = 0.13
 fingers = 2
-units = 48
+units = 64
 
 [sizes.pull_up]
 w = 4
@@ -211,7 +211,7 @@ units = 1
 
 [sizes.rref]
 w = 1
-l = 14.3
+l = 11.5
 units = 1
 
 [sizes.rflt]
