@@ -174,3 +174,8 @@ The sizing study is ``python -m huiprimitives.design.sipm_tia`` (the hand model)
      - Note.
      - Every length parameter refuses NaN and infinity with a ParameterError that names it.
      - ``tests/test_bad_numbers.py``, every length parameter of every primitive with NaN and with infinity.
+   * - W1
+     - Range 0.381 V with 10 uA of dark current at ss_low_passives (issue 36).
+     - Blocks a project row.
+     - Follower of 64 units, Rref of 11.5 um: 0.426 V (run X13).
+     - Row ``linear_range_dc10_low_passives`` at the sign-off's corner ss_low_passives.

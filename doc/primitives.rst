@@ -154,7 +154,7 @@ The couplings between the two sides have no mirror image and are reported only: 
 
 The symmetry is that of the cell alone. The channel wiring that joins the pair to IN, VREF and the fold nodes in ``sipm_tia_core`` is not compared side against side.
 
-For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. In run E6 the fold sources ``sipm_tia_line_fold`` couple to their gate line with 7.025 fF (out1, fold_a) and 9.629 fF (out2, fold_b), and to each other with 38.86 fF (25 units a side, against 6.744, 9.249 and 37.36 fF with 24 units in run L1). The mirror load ``sipm_tia_loads`` couples its output to the gate with 0.463 fF, the driver 0.615 fF and the follower 5.272 fF.
+For a mirror, the report gives the coupling of each output to the gate and to the next output, with no limit. In run E7 the fold sources ``sipm_tia_line_fold`` couple to their gate line with 7.025 fF (out1, fold_a) and 9.629 fF (out2, fold_b), and to each other with 38.86 fF (25 units a side, against 6.744, 9.249 and 37.36 fF with 24 units in run L1). The mirror load ``sipm_tia_loads`` couples its output to the gate with 0.463 fF, the driver 0.615 fF and the follower 7.030 fF (64 units, against 5.272 fF with 48 units in run E6).
 
 MOS layout conventions
 ----------------------
@@ -352,7 +352,7 @@ The library holds the 25 primitive cells that ``sipm_tia`` places, each built al
    * - ``sipm_tia_rref``
      - rref
      - resistor_array
-     - 1 unit of 1.0 × 14.3 um
+     - 1 unit of 1.0 × 11.5 um
      - 108.0
    * - ``sipm_tia_rflt``
      - rflt
@@ -392,7 +392,7 @@ The library holds the 25 primitive cells that ``sipm_tia`` places, each built al
    * - ``sipm_tia_follower``
      - follower
      - mirror row form, PMOS
-     - 48 units of 2 × 5.0 / 0.13 um
+     - 64 units of 2 × 5.0 / 0.13 um
      - 617.4
    * - ``sipm_tia_rz``
      - rz
